@@ -1,0 +1,36 @@
+PufferRail power-up with its trim logic
+
+.include ../spice/pufferrail.spice
+.param vdd=1.8 vaux=3.3
+
+* ramp both supplies from zero
+vin_src  vin_src  0 pwl(0 0 10u {vdd})
+lin      vin_src  vin_pkg 1n
+rin      vin_pkg  VIN 0.1
+vaux_src vaux_src 0 pwl(0 0 10u {vaux})
+raux     vaux_src VAUX 2
+vref_src ref_src  0 0.6
+rref     ref_src  REF 1k
+
+* enable after the supplies, clock at 100 kHz
+ven_src  en_src  0 pwl(0 0 30u 0 30.005u {vdd})
+ren      en_src  EN 1k
+vclk_src clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+rclk     clk_src CLK 1k
+
+* load the output with the decoupling and a core current staircase
+xdut VIN VAUX 0 VOUT REF CLK EN READY pufferrail
+rgrid  VOUT vdecap 0.2
+xdecap vdecap 0 sky130_fd_pr__cap_mim_m3_1 W=1000 L=1000 MF=1
+vload  VOUT vload 0
+iload  vload 0 pwl(0 0 450u 0 451u 1m 550u 1m 551u 10m 650u 10m 651u 25m 750u 25m 751u 50m)
+cready READY 0 5f
+
+.control
+set wr_singlescale
+save VOUT READY EN vin_src#branch vaux_src#branch vload#branch
+tran 50n 850u
+let supply_current = -(vin_src#branch + vaux_src#branch)
+wrdata powerup.txt v(VOUT) supply_current vload#branch v(EN) v(READY)
+.endc
+.end
