@@ -150,9 +150,12 @@ def main(argv=None):
         label = f"{load * 1e3:g}".replace(".", "p")
         print(f"pm_{label}ma_deg = {margin:.2f}")
         print(f"fc_{label}ma_khz = {crossover / 1e3:.2f}")
-        print(f"gm_{label}ma_db = {gain_margin:.2f}")
+        if math.isfinite(gain_margin):
+            print(f"gm_{label}ma_db = {gain_margin:.2f}")
     print(f"pm_min_deg = {min(row[1] for row in rows):.2f}")
-    print(f"gm_min_db = {min(row[3] for row in rows):.2f}")
+    finite = [row[3] for row in rows if math.isfinite(row[3])]
+    if finite:
+        print(f"gm_min_db = {min(finite):.2f}")
     return 0
 
 

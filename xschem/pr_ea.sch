@@ -62,9 +62,14 @@ T {tail sources} 1000 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -650 0 0 {name=MT0 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -680 0 0 {name=l25 lab=VAUX}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l26 lab=VBP}
-C {devices/lab_pin.sym} 1020 -620 0 0 {name=l27 lab=TAIL}
+C {devices/lab_pin.sym} 1020 -620 0 0 {name=l27 lab=TSTACK}
 C {devices/lab_pin.sym} 1020 -650 0 0 {name=l28 lab=VAUX}
-T {fixed 10 nA: W/L 1/48 of the bias diode; sets the no-load crossover near 9 kHz} 1050 -660 0 0 0.2 0.2 {}
+T {fixed 5 nA: two in series make W/L 1/95 of the bias diode at the kit's longest L; with the 10 nA no-load share it sets the crossover near 8 kHz, under the 20 kHz output pole even hot} 1050 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -270 0 0 {name=MT0B W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l51 lab=TSTACK}
+C {devices/lab_pin.sym} 980 -270 0 0 {name=l52 lab=VBP}
+C {devices/lab_pin.sym} 1020 -240 0 0 {name=l53 lab=TAIL}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l54 lab=VAUX}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -520 0 0 {name=MT1 W=32 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -550 0 0 {name=l29 lab=VAUX}
 C {devices/lab_pin.sym} 980 -520 0 0 {name=l30 lab=VBP}
