@@ -13,7 +13,7 @@ XSCHEM_HOME := $(HOME)/.xschem
 
 include mk/cosim.mk
 
-.PHONY: all netlists cosim sim powerup signoff test review clean
+.PHONY: all netlists cosim sim powerup signoff test plots clean
 
 all: netlists cosim
 
@@ -34,13 +34,21 @@ sim: all
 
 # run the power-up at typical
 powerup: all
-	signoff sim $(CONFIG) powerup --corner tt
+	signoff sim $(CONFIG) powerup --corner tt --samples 0
 
 signoff: all
 	signoff run $(CONFIG)
 
-test:
+# test the measurements, then sign off whole
+test: all
 	$(PYTHON) -m pytest -q tests
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# plot the datasheet curves from the last sign-off run
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/pufferrail/spec doc/plots
 
 clean:
 	rm -rf build

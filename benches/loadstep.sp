@@ -13,8 +13,10 @@ iload VOUT 0 pwl(0 0.5m 40u 0.5m 41u 50m 80u 50m 81u 0.5m)
 .nodeset v(xdut.pg)=1.8 v(VOUT)=1.2 v(xdut.fb)=0.6
 
 .control
+set wr_singlescale
 save VOUT xdut.pg
 tran 5n 120u
+wrdata loadstep.txt v(VOUT) v(xdut.pg)
 
 * measure the dip and the release peak
 meas tran vout_before avg v(VOUT) from=38u to=40u

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Datasheet plots from a sign-off run."""
+
+import argparse
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+
+
+def figure():
+    plot, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axes.grid(True, alpha=0.3)
+    return plot, axes
+
+
+def powerup(run, out):
+    table = measure.read_columns(run / "powerup" / "tt" / "powerup.txt", 6)
+    time, vout, _, load, enable, ready = table.T
+    plot, axes = figure()
+    axes.plot(time * 1e6, vout, label="VOUT")
+    axes.plot(time * 1e6, ready / ready.max() * 0.5, label="READY (scaled)")
+    axes.plot(time * 1e6, load * 10, label="load (10 V/A)")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("V")
+    axes.set_title("Power-up with trim and load staircase, tt, schematic")
+    axes.legend(loc="lower right", fontsize=8)
+    plot.tight_layout()
+    plot.savefig(out / "powerup_tt.png")
+
+
+def phase_margin(run, out):
+    plot, axes = figure()
+    for corner in CORNERS:
+        rows = measure.stability(run / "stability" / corner / "loop.txt")
+        loads = np.array([row[0] for row in rows])
+        margins = np.array([row[1] for row in rows])
+        axes.semilogx(np.maximum(loads, 10e-6) * 1e3, margins, marker="o", label=corner)
+    axes.axhline(45, color="k", linewidth=0.8)
+    axes.set_xlabel("load (mA); no load drawn at 0.01 mA")
+    axes.set_ylabel("phase margin (deg)")
+    axes.set_title("Main-loop phase margin over load, schematic")
+    axes.legend(fontsize=8)
+    plot.tight_layout()
+    plot.savefig(out / "phase_margin.png")
+
+
+def loadstep(run, out):
+    plot, axes = figure()
+    for corner in CORNERS:
+        table = measure.read_columns(run / "loadstep" / corner / "loadstep.txt", 3)
+        inside = (table[:, 0] > 38e-6) & (table[:, 0] < 46e-6)
+        axes.plot(table[inside, 0] * 1e6, table[inside, 1], label=corner)
+    axes.set_xlabel("time (us); 0.5 to 50 mA in 1 us from 40 us")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title("Load step, schematic")
+    axes.legend(fontsize=8)
+    plot.tight_layout()
+    plot.savefig(out / "loadstep.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="the spec folder of a sign-off run, such as build/signoff/pufferrail/spec")
+    parser.add_argument("out", help="folder for the PNG files")
+    arguments = parser.parse_args()
+    run, out = pathlib.Path(arguments.run), pathlib.Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for step in (powerup, phase_margin, loadstep):
+        print(f"plotting {step.__name__}")
+        step(run, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
