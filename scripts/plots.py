@@ -23,6 +23,16 @@ def figure():
     return plot, axes
 
 
+def finish(plot, axes, labels, path, legend="best"):
+    xlabel, ylabel, title = labels
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(loc=legend, fontsize=8)
+    plot.tight_layout()
+    plot.savefig(path)
+
+
 def powerup(run, out):
     table = measure.read_columns(run / "powerup" / "tt" / "powerup.txt", 6)
     time, vout, _, load, enable, ready = table.T
@@ -30,12 +40,7 @@ def powerup(run, out):
     axes.plot(time * 1e6, vout, label="VOUT")
     axes.plot(time * 1e6, ready / ready.max() * 0.5, label="READY (scaled)")
     axes.plot(time * 1e6, load * 10, label="load (10 V/A)")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("V")
-    axes.set_title("Power-up with trim and load staircase, tt, schematic")
-    axes.legend(loc="lower right", fontsize=8)
-    plot.tight_layout()
-    plot.savefig(out / "powerup_tt.png")
+    finish(plot, axes, ("time (us)", "V", "Power-up with trim and load staircase, tt, schematic"), out / "powerup_tt.png", "lower right")
 
 
 def phase_margin(run, out):
@@ -46,12 +51,8 @@ def phase_margin(run, out):
         margins = np.array([row[1] for row in rows])
         axes.semilogx(np.maximum(loads, 10e-6) * 1e3, margins, marker="o", label=corner)
     axes.axhline(45, color="k", linewidth=0.8)
-    axes.set_xlabel("load (mA); no load drawn at 0.01 mA")
-    axes.set_ylabel("phase margin (deg)")
-    axes.set_title("Main-loop phase margin over load, schematic")
-    axes.legend(fontsize=8)
-    plot.tight_layout()
-    plot.savefig(out / "phase_margin.png")
+    finish(plot, axes, ("load (mA); no load drawn at 0.01 mA", "phase margin (deg)", "Main-loop phase margin over load, schematic"),
+           out / "phase_margin.png")
 
 
 def loadstep(run, out):
@@ -60,12 +61,7 @@ def loadstep(run, out):
         table = measure.read_columns(run / "loadstep" / corner / "loadstep.txt", 3)
         inside = (table[:, 0] > 38e-6) & (table[:, 0] < 46e-6)
         axes.plot(table[inside, 0] * 1e6, table[inside, 1], label=corner)
-    axes.set_xlabel("time (us); 0.5 to 50 mA in 1 us from 40 us")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title("Load step, schematic")
-    axes.legend(fontsize=8)
-    plot.tight_layout()
-    plot.savefig(out / "loadstep.png")
+    finish(plot, axes, ("time (us); 0.5 to 50 mA in 1 us from 40 us", "VOUT (V)", "Load step, schematic"), out / "loadstep.png")
 
 
 def main():

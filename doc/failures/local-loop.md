@@ -4,18 +4,23 @@ The adaptive bench breaks the loop from PG through the replica, the mirror and t
 
 ## Attempts
 
-| attempt | change | largest gain (tt) | load step (tt) |
+| attempt | change | largest gain (tt unless named) | load step (tt unless named) |
 |---|---|---|---|
 | 1 | four mirror units into PG, 40/1 follower | +0.45 dB | 110 mV |
 | 2 | as 1, with 100 kohm and 1 pF filtering the mirror gate of the buffer share | -4.6 dB | 154 mV |
-| 3 | as 1, with a 160/1 follower and no filter | -4.6 dB | 131 mV |
+| 3 | as 1, with a 160/1 follower and no filter | -4.1 dB | 110 mV |
+| 4 | as 3, measured with EA held (the loop as defined) | -5.0 dB | 110 mV |
+| 5 | 320/1 follower, EA held | -6.3 dB (slow -5.9) | 110 mV |
+| 6 | 480/1 follower, EA held | slow -6.3, fast -7.1 | slow 88, fast 146 mV |
 
 Six mirror units rang through this loop in the load step and dipped 247 mV, with a 10 mm array.
 
 ## Cause
 
-Above the output pole VOUT no longer follows PG, so the replica's gate drive is the whole PG swing. The loop gain there is the buffer share times the array's gm over the buffer's gm, which tends to (gm/I of the array) over (gm/I of the buffer) once the share carries most of the buffer current. It approaches 0 dB near 30 MHz at 50 mA. The 160/1 follower keeps its gm/I high and gains 5 dB, at the cost of 21 mV of load-step dip from its larger gate. The filter buys nothing more, because the remaining peak lies at 1 to 10 MHz.
+Above the output pole VOUT no longer follows PG, so the replica's gate drive is the whole PG swing. The loop gain there is the buffer share times the array's gm over the buffer's gm, which tends to (gm/I of the array) over (gm/I of the buffer) once the share carries most of the buffer current. It approaches 0 dB near 30 MHz at 50 mA. The 160/1 follower keeps its gm/I high and gains about 4.5 dB. The filter buys nothing more, because the remaining peak lies at 1 to 10 MHz, and it slows the share that the load step needs.
 
-## State
+The first three attempts measured the return ratio of the replica with everything in place. Its largest value (about -4 dB) sat at light load near the main loop's crossover, where the replica current also reaches EA through the tail share and the main loop. The bench now holds EA with a large capacitor for the small signal, so that only the path through the buffer pull-up returns to PG, which is the loop that the row names. It still prints the return ratio with everything in place as return_ratio_max_db (-4.0 to -4.9 dB), and that loop is not a row. Three mirror units met neither figure and dipped 155 mV at the fast corner.
 
-Attempt 3 is in the design. With the 5 nA fixed tail of the final amplifier the sign-off run gives -4.07 dB slow, -4.14 dB typical and -4.01 dB fast. The row stays on signoff/pending with these figures. Fewer mirror units would meet it, but the load step at the fast corner (146 mV against 150 mV) needs the four.
+## Fix
+
+Attempt 6 is in the design. Its figures are in the README's results table.
