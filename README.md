@@ -29,23 +29,24 @@ Every figure below comes from `signoff run signoff/pufferrail.toml` on this revi
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| DC output error after trim, 0-50 mA | at most 2 % | 0.30 % | 0.23 % | 0.78 % |
-| phase margin, 0-50 mA (14 loads) | at least 45 deg | 58.0 | 62.4 | 52.6 |
+| DC output error after trim, 0-50 mA | at most 2 % | 0.35 % | 0.27 % | 0.69 % |
+| phase margin, 0-50 mA (14 loads) | at least 45 deg | 58.7 | 62.9 | 53.5 |
 | undershoot, 0.5 to 50 mA in 1 us | at most 150 mV | 110 | 88 | 146 |
 | quiescent current, no load | at most 50 uA | 31.0 | | |
 | quiescent current, 50 mA | at most 1000 uA | 218 | | |
-| rejection from VIN at 10 kHz, 50 mA | at least 40 dB | 64.1 | 57.7 | 66.3 |
-| rejection from VIN at 100 kHz, 50 mA (stretch) | at least 30 dB | 45.0 | 38.6 | 47.5 |
-| enable to VOUT within 2 %, search included | at most 400 us | 214 | 272 | 182 |
-| VOUT at 10 mA after power-up | 1.176-1.224 V | 1.1985 | 1.1997 | 1.1972 |
-| trimmed offset, worst of 10 samples (stretch) | at most 1 mV | 0.29 | | |
-| untrimmed offset, 10 samples (stretch) | reported | 0.02-1.26 | | |
-| local loop gain through the replica | at most -6 dB | -4.1 (unmet) | -4.1 (unmet) | -4.0 (unmet) |
+| rejection from VIN at 10 kHz, 50 mA | at least 40 dB | 61.8 | 56.3 | 63.8 |
+| rejection from VIN at 100 kHz, 50 mA (stretch) | at least 30 dB | 42.7 | 37.2 | 45.1 |
+| enable to VOUT within 2 %, search included | at most 400 us | 210 | 264 | 180 |
+| VOUT at 10 mA after power-up | 1.176-1.224 V | 1.1980 | 1.1985 | 1.1977 |
+| trimmed offset, worst of 10 samples (stretch) | at most 1 mV | 0.36 | | |
+| untrimmed offset, 10 samples (stretch) | reported | 0.03-1.25 | | |
+| local loop gain through the replica | at most -6 dB | -6.7 | -6.3 | -7.1 |
 | bias start-up | at most 50 us | 2.4 | 3.3 | 1.7 |
-| VOUT peak at release of the loop | at most 1.26 V | 1.245 | 1.233 | 1.249 |
-| amplifier headroom beyond saturation | at least 0.2 V | 0.80 | 0.91 | 0.62 |
+| VOUT peak at release of the loop | at most 1.26 V | 1.239 | 1.230 | 1.243 |
+| amplifier headroom beyond saturation | at least 0.2 V | 0.70 | 0.83 | 0.49 |
+| trim code against the best of 32, 10 samples | at most 1 code | 0-1 | 0-3 (unmet) | 0-1 |
 
-The last two rows and three more (trim code error, late VAUX trim code, latch decision) are the project's own. The sign-off's last line is SIGNOFF OPEN: everything that fails is listed in signoff/pending, with its reason. The local loop gain misses its limit, and the model, the logic's bench, reset test and flow, the drawn core and the planted faults are not built yet.
+The last three rows and two more (late VAUX trim code, latch decision) are the project's own. The sign-off's last line is SIGNOFF OPEN: everything that fails is listed in signoff/pending, with its reason. One slow mismatch sample trims three codes from the best (doc/failures/latch-decision.md), and the model, the logic's bench, reset test and flow, the drawn core and the planted faults are not built yet.
 
 ![Power-up at typical](doc/plots/powerup_tt.png)
 ![Phase margin over load](doc/plots/phase_margin.png)
