@@ -7,7 +7,7 @@ PufferRail local bias loop
 
 * wire pr_reg with the replica gate on its own node
 * The source between PG and the replica gate breaks the loop through the replica, the mirror
-* and the buffer pull-up, with the main loop closed around it.
+* and the buffer pull-up.
 xctl VIN VAUX 0 CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE EQ PGOOD VBP TM TMB EQA CLKA
 + T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 pr_ctl
 xcore VIN VAUX 0 VOUT REF FB VBP TM TMB EQA CLKA
