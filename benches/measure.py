@@ -108,18 +108,18 @@ def powerup(path, target, band, window):
     steps = [step for step in plateaus(time, load, 5 * window) if step[1] > enabled]
     if not steps:
         raise MeasureError(f"{path}: no load plateau after enable")
-    figures = {}
+    figures, levels = {}, []
     for start, end, current in steps:
         label = f"{current * 1e3:g}".replace(".", "p")
-        figures[f"vout_{label}ma_v"] = window_mean(time, vout, end - window, end)
+        levels.append(window_mean(time, vout, end - window, end))
+        figures[f"vout_{label}ma_v"] = levels[-1]
         figures[f"iq_{label}ma_ua"] = (window_mean(time, supply, end - window, end) - current) * 1e6
-    first_end = steps[0][1]
-    final = figures[next(iter(figures))]
-    before = time <= first_end
+
+    # settle to the level of the first plateau, and look for the peak before it ends
+    final, before = levels[0], time <= steps[0][1]
     figures["t_settle_us"] = settle_time(time[before], vout[before], enabled, final, band) * 1e6
     figures["vout_peak_v"] = float(vout[(time >= enabled) & before].max())
-    errors = [abs(value - target) / target * 100 for name, value in figures.items() if name.startswith("vout_") and name.endswith("ma_v")]
-    figures["vout_err_pct"] = max(errors)
+    figures["vout_err_pct"] = max(abs(level - target) / target * 100 for level in levels)
     high = np.flatnonzero(ready > 0.5 * enable.max())
     figures["t_ready_us"] = (time[high[0]] - enabled) * 1e6 if high.size else math.nan
     return figures
