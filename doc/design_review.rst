@@ -45,7 +45,7 @@ The plan was reviewed before any circuit existed. Two sets of cases came out of 
    * - DR7
      - Release overshoot: the tail share and a stale Cc drive VOUT past 1.2 V when the loop is released.
      - medium
-     - Cc and the follower gate are held at VSS during the trim, so EA restarts from zero (doc/failures/release-overshoot.md). Parking them on DIO, as first planned, gave 1.355 V.
+     - Cc and the follower gate are held at VSS during the trim, so EA restarts from zero (doc/failures/release-overshoot.md). Parking them on DIO, as first planned, gave 1.355 V (``signoff sim`` at tt, schematic).
      - Bench ``powerup`` at every corner prints the VOUT peak after enable and the time to 2 %. Rows ``release_peak`` (at most 1.26 V) and ``startup``: met, VOUT peaks at 1.239 V typical, 1.230 V slow and 1.243 V fast, and settles within 2 % 210, 264 and 180 us after enable.
    * - S1
      - At release VOUT runs far above 1.2 V at every power-up, and no row sees it.

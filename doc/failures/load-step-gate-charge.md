@@ -9,3 +9,7 @@ The dip is set in the first 150 ns, while the load has reached only about 8 mA a
 ## Fix
 
 The array is 3 mm, which still leaves PG 0.6 V below VAUX at 50 mA at the slow corner. The mirror returns four units of the replica current to PG, and the follower is 160/1 so that it stays in weak inversion up to 220 uA. The loadstep bench in the sign-off run then gives 110 mV at typical, 88 mV slow and 146 mV fast. The fast corner has little margin.
+
+## Runs
+
+The width sweep comes from plain ngspice decks of the draft core on the schematic, run while designing and not kept. The final figures come from the sign-off run on the schematic.

@@ -24,3 +24,7 @@ The first three attempts measured the return ratio of the replica with everythin
 ## Fix
 
 Attempt 6 is in the design. Its figures are in the README's results table.
+
+## Runs
+
+Attempts 1 to 5 come from `signoff sim signoff/pufferrail.toml adaptive` and `loadstep` at the named corners on the schematic. Attempt 6 and the return ratio come from the sign-off run on the schematic.

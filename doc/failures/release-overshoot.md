@@ -9,3 +9,7 @@ DIO at the 4 uA trim tail sits about 0.2 V above the EA level that no load needs
 ## Fix
 
 Cc and the follower gate are held at VSS during the trim. At release PG starts one VSG above ground and VOUT rises under the loop, with the tail share following the charging current. The power-up peak is 1.251 V at typical, and the project's row release_peak (powerup.vout_peak_v at most 1.26 V) guards it.
+
+## Runs
+
+Both peaks come from `signoff sim signoff/pufferrail.toml powerup --corner tt` on the schematic, before and after the change. The design's own figures are in the README, from the sign-off run.

@@ -9,3 +9,7 @@ In ngspice 45 these level-3 diode models break current conservation under revers
 ## Fix
 
 The well and deep n-well junctions are left out of the pr_pass and pr_rep netlists, and the schematics say so beside the device. Their capacitance (a few pF on VOUT and VIN) is small beside the 2 nF load. The forward-bias case that the junctions matter for (VAUX up and VIN absent) is an open item in signoff/pending.
+
+## Runs
+
+The current figures come from plain ngspice decks of a lone pass device and of the draft core at tt, run while designing and not kept.
