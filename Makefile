@@ -11,15 +11,28 @@ CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(HOME)/.xschem
 
+LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/pr_*.tcl))
+MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: all netlists cosim layout sim powerup signoff test plots clean
+
+all: netlists cosim layout
+
 include mk/cosim.mk
-
-.PHONY: all netlists cosim sim powerup signoff test plots clean
-
-all: netlists cosim
 
 netlists: $(NETLISTS)
 
 cosim: $(COSIM_LIBRARY)
+
+layout: $(LAYOUTS)
+
+# draw one leaf cell
+# Each script runs in a folder of its own, so that cells drawn at once keep their files apart.
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1 || { tail -20 magic.log; false; }
+	test -s build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
 
 # netlist one leaf cell
 # xschem wants its user folder, and undo kept in memory when several run at once.
