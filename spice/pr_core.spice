@@ -10,7 +10,7 @@ xlatch VIN VAUX VSS EA DIO CLKA TM CMP pr_latch
 
 * gate buffer with the replica and its mirror
 xbuf    VAUX VSS EA DIO VBP TM TMB PG pr_buf
-xrep    RD PGR VOUT pr_rep
+xrep    RD PGR VOUT VIN pr_rep
 xmirror VAUX RD VBP TMB PG TAIL pr_mirror
 
 * estimate wire loads

@@ -26,12 +26,12 @@ C {devices/lab_pin.sym} 20 -550 0 0 {name=l5 lab=EA}
 C {devices/lab_pin.sym} -20 -520 0 0 {name=l6 lab=TM}
 C {devices/lab_pin.sym} 20 -490 0 0 {name=l7 lab=BG}
 C {devices/lab_pin.sym} 20 -520 0 0 {name=l8 lab=VAUX}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -390 0 0 {name=MPK W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -390 0 0 {name=MPK W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -420 0 0 {name=l9 lab=BG}
 C {devices/lab_pin.sym} -20 -390 0 0 {name=l10 lab=TM}
 C {devices/lab_pin.sym} 20 -360 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 -390 0 0 {name=l12 lab=VSS}
-T {holds the follower gate at VSS in trim, with Cc} 50 -400 0 0 0.2 0.2 {}
+T {holds the follower gate at VSS in trim, with Cc; L = 2 keeps its leakage at 125 C off the gain} 50 -400 0 0 0.2 0.2 {}
 
 T {source follower and pull-up} 400 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -520 0 0 {name=MSF W=480 L=1 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

@@ -84,22 +84,22 @@ C {devices/lab_pin.sym} 1020 -400 0 0 {name=l36 lab=VAUX}
 T {trim tail switch} 1050 -410 0 0 0.2 0.2 {}
 
 T {compensation and trim switches} 1600 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -520 0 0 {name=CC W=38 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -520 0 0 {name=CC W=56 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -550 0 0 {name=l37 lab=CTOP}
 C {devices/lab_pin.sym} 1600 -490 0 0 {name=l38 lab=VSS}
-T {3 pF: no-load crossover 9 kHz, below the 20 kHz output pole} 1630 -530 0 0 0.2 0.2 {}
+T {4.4 pF: no-load crossover 7 kHz, so the DIO pole of the load mirror and trim DAC stays clear of it} 1630 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -650 0 0 {name=MCC W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -680 0 0 {name=l39 lab=EA}
 C {devices/lab_pin.sym} 1580 -650 0 0 {name=l40 lab=TMB}
 C {devices/lab_pin.sym} 1620 -620 0 0 {name=l41 lab=CTOP}
 C {devices/lab_pin.sym} 1620 -650 0 0 {name=l42 lab=VSS}
 T {1.5 kohm on: its zero sits above 30 MHz} 1650 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -380 0 0 {name=MCP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -380 0 0 {name=MCP W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -410 0 0 {name=l43 lab=CTOP}
 C {devices/lab_pin.sym} 1580 -380 0 0 {name=l44 lab=TM}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 1620 -380 0 0 {name=l46 lab=VSS}
-T {holds Cc at VSS in trim: EA restarts from zero at release and VOUT rises under the loop, not 0.15 V past it} 1650 -390 0 0 0.2 0.2 {}
+T {holds Cc at VSS in trim: EA restarts from zero at release and VOUT rises under the loop, not 0.15 V past it; L = 2 keeps its leakage at 125 C off the gain} 1650 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -250 0 0 {name=MEQ W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -280 0 0 {name=l47 lab=EA}
 C {devices/lab_pin.sym} 1580 -250 0 0 {name=l48 lab=EQ}

@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -490 0 0 {name=l7 lab=RD}
 C {devices/lab_pin.sym} 20 -520 0 0 {name=l8 lab=VAUX}
 T {turns both shares off in trim and while power is not good} 50 -530 0 0 0.2 0.2 {}
 
-T {buffer share, 4 units: 0.4 % of the load} 400 -760 0 0 0.3 0.3 {}
+T {buffer share, 7 units: 0.7 % of the load} 400 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -650 0 0 {name=MB1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -680 0 0 {name=l9 lab=VAUX}
 C {devices/lab_pin.sym} 380 -650 0 0 {name=l10 lab=RD}
@@ -47,7 +47,22 @@ C {devices/lab_pin.sym} 420 -290 0 0 {name=l21 lab=VAUX}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l22 lab=RD}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l23 lab=PU}
 C {devices/lab_pin.sym} 420 -260 0 0 {name=l24 lab=VAUX}
-T {four units: the load step needs the gate slew, five or more ring through the local loop} 450 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -130 0 0 {name=MB5 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -160 0 0 {name=l121 lab=VAUX}
+C {devices/lab_pin.sym} 380 -130 0 0 {name=l122 lab=RD}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l123 lab=PU}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=l124 lab=VAUX}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MB6 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l131 lab=VAUX}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l132 lab=RD}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l133 lab=PU}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l134 lab=VAUX}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 130 0 0 {name=MB7 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 100 0 0 {name=l141 lab=VAUX}
+C {devices/lab_pin.sym} 380 130 0 0 {name=l142 lab=RD}
+C {devices/lab_pin.sym} 420 160 0 0 {name=l143 lab=PU}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l144 lab=VAUX}
+T {seven units: the gate slew for the load step; the 1.5 mm array keeps the local loop under -7 dB} 450 -270 0 0 0.2 0.2 {}
 
 T {tail share, 1 unit clamped near 3 uA} 1000 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -650 0 0 {name=MS W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
