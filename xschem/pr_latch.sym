@@ -20,12 +20,12 @@ T {VAUX} 65 -95 0 0 0.2 0.2 {}
 B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
 L 4 0 100 0 120 {}
 T {VSS} 5 80 0 0 0.2 0.2 {}
-B 5 -142.5 -62.5 -137.5 -57.5 {name=INP dir=in}
+B 5 -142.5 -62.5 -137.5 -57.5 {name=EA dir=in}
 L 4 -140 -60 -120 -60 {}
-T {INP} -115 -65 0 0 0.2 0.2 {}
-B 5 -142.5 -22.5 -137.5 -17.5 {name=INN dir=in}
+T {EA} -115 -65 0 0 0.2 0.2 {}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=DIO dir=in}
 L 4 -140 -20 -120 -20 {}
-T {INN} -115 -25 0 0 0.2 0.2 {}
+T {DIO} -115 -25 0 0 0.2 0.2 {}
 B 5 -142.5 17.5 -137.5 22.5 {name=CLKA dir=in}
 L 4 -140 20 -120 20 {}
 T {CLKA} -115 15 0 0 0.2 0.2 {}
