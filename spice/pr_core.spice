@@ -13,7 +13,8 @@ xbuf    VAUX VSS EA DIO VBP TM TMB PG pr_buf
 xrep    RD PGR VOUT VIN pr_rep
 xmirror VAUX RD VBP TMB PG TAIL pr_mirror
 
-* estimate wire loads
+* estimate the wiring between the leaves
+* Each leaf is drawn, but the wires that join them are not, so these loads stand in for them.
 * EA and DIO run from the amplifier to the DAC, the latch and the buffer.
 cwire_ea   EA   VSS 50f
 cwire_dio  DIO  VSS 50f

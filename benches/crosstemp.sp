@@ -1,0 +1,120 @@
+PufferRail trim at one temperature, run at the other
+
+.include ../spice/pr_reg.spice
+.include ../spice/pr_logic.spice
+.include supplies.spice
+.param vdd=1.8 vaux=3.3 vin_ac=0 vsense=1.2
+.param logic_ohms=1 bench_ohms=1e12 mode=0 code4=1 code3=0 code2=0 code1=0 code0=0
+.param open_ohms=1 closed_ohms=1e12 iload=1m run_temp=27
+
+* drive the sense input from the bench during the search, then from VOUT
+* The loop is open in the search, so the amplifier alone sets where EA meets DIO.
+vsense_src vsense_bench 0 {vsense}
+rsense_open vsense_bench VSENSE {open_ohms}
+rsense_closed VOUT VSENSE {closed_ohms}
+xdut VIN VAUX 0 VOUT VSENSE REF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE EQ CMP PGOOD pr_reg
+iload VOUT 0 {iload}
+
+* report the simulated temperature as a voltage
+btemp temperature 0 v=temper
+
+* run the search through the logic
+ven_src  en_src  0 pwl(0 0 30u 0 30.005u {vdd})
+ren      en_src  EN 1k
+vclk_src clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+rclk     clk_src CLK 1k
+xlogic VIN 0 EN CLK PGOOD CMP READY LMODE LEQ L4 L3 L2 L1 L0 pr_logic
+cready READY 0 5f
+
+* hand the trim pins to the logic or to fixed bench levels
+* Both paths stay in the circuit, so every later analysis keeps this sample's mismatch.
+rl4 L4 TRIM4 {logic_ohms}
+rl3 L3 TRIM3 {logic_ohms}
+rl2 L2 TRIM2 {logic_ohms}
+rl1 L1 TRIM1 {logic_ohms}
+rl0 L0 TRIM0 {logic_ohms}
+rlm LMODE TRIM_MODE {logic_ohms}
+rle LEQ EQ {logic_ohms}
+vb4 b4 0 {code4*vdd}
+vb3 b3 0 {code3*vdd}
+vb2 b2 0 {code2*vdd}
+vb1 b1 0 {code1*vdd}
+vb0 b0 0 {code0*vdd}
+vbm bm 0 {mode*vdd}
+rb4 b4 TRIM4 {bench_ohms}
+rb3 b3 TRIM3 {bench_ohms}
+rb2 b2 TRIM2 {bench_ohms}
+rb1 b1 TRIM1 {bench_ohms}
+rb0 b0 TRIM0 {bench_ohms}
+rbm bm TRIM_MODE {bench_ohms}
+rbe 0 EQ {bench_ohms}
+
+.control
+save TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY VIN VOUT temperature
+tran 50n 200u
+
+* read the code that the search left
+let last = length(READY) - 1
+let vin_level = v(VIN)
+let half = 0.5 * vin_level[last]
+let found = 0
+let weight = 16
+foreach bit TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+  let level = v($bit)
+  if level[last] > half
+    let found = found + weight
+  end
+  let weight = weight / 2
+end
+set found_code = "$&found"
+print found
+
+* hold that code from the bench and close the loop
+let b4 = floor(found / 16)
+let b3 = floor(found / 8) - 2 * floor(found / 16)
+let b2 = floor(found / 4) - 2 * floor(found / 8)
+let b1 = floor(found / 2) - 2 * floor(found / 4)
+let b0 = found - 2 * floor(found / 2)
+alterparam code4 = $&b4
+alterparam code3 = $&b3
+alterparam code2 = $&b2
+alterparam code1 = $&b1
+alterparam code0 = $&b0
+alterparam logic_ohms = 1e12
+alterparam bench_ohms = 1
+alterparam mode = 0
+alterparam open_ohms = 1e12
+alterparam closed_ohms = 1
+
+* move to the other end of the temperature range
+* A part trimmed cold runs hot and the reverse, and typical runs hot.
+let trim_temp = temperature[last]
+let run_temp = 125
+if trim_temp > 100
+  let run_temp = -40
+end
+set run_temp = "$&run_temp"
+print trim_temp run_temp
+
+* run the loads with the code held
+set error_max = 0
+foreach load 0 1m 10m 25m 50m
+  alterparam iload = $load
+
+  * set the temperature after each reset, which restores the corner's own
+  reset
+  option temp = $run_temp
+  op
+  let vout_v = v(VOUT)
+  let temp_now = v(temperature)
+  let error = abs(vout_v - 1.2) / 1.2 * 100
+  echo "load $load A"
+  print vout_v temp_now
+  if error > $error_max
+    set error_max = "$&error"
+  end
+end
+let crosstemp_err_pct = $error_max
+print crosstemp_err_pct
+.endc
+.end
