@@ -6,6 +6,7 @@ CONFIG      := signoff/pufferrail.toml
 BENCH       ?= powerup
 CORNER      ?= tt
 PYTHON      ?= python3
+JOBS        ?= 4
 
 CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
@@ -14,7 +15,7 @@ XSCHEM_HOME := $(HOME)/.xschem
 LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/pr_*.tcl))
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists cosim layout sim powerup signoff test plots clean
+.PHONY: all netlists cosim layout sim powerup signoff test plots layout-plot dr4 crossings clean
 
 all: netlists cosim layout
 
@@ -62,6 +63,20 @@ test: all
 # plot the datasheet curves from the last sign-off run
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/pufferrail/spec doc/plots
+
+# draw the six core leaves side by side for the datasheet
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds doc/plots/core_layout.png
+
+# run the search against a known offset, -8 to +8 LSB in quarter steps, at slow and fast
+DR4_OFFSETS := $(shell $(PYTHON) -c "print(','.join('%g' % (k / 4) for k in range(-32, 33)))")
+dr4: all
+	signoff sim review/review.toml dr4 --corner slow,fast --samples 0 --at offset_lsb=$(DR4_OFFSETS) -j $(JOBS) --out build/review/dr4
+
+# run each block's shortest testbench at the crossings of the corner ranges
+CROSSINGS := slow_high_supply,fast_low_supply,slow_low_passives,fast_high_passives
+crossings: all
+	signoff sim review/review.toml ea dac buf rep mirror core_latch bias loadstep stability vauxfirst --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/review/crossings
 
 clean:
 	rm -rf build

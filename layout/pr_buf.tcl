@@ -68,23 +68,23 @@ set y_tmb   20.5
 set y_vaux  21.9
 set y_vbp   37.0
 
-# follower MSF, 48 fingers of 10/1 in its own n-well on PG
+# follower MSF, 40 fingers of 10/1 in its own n-well on PG
 # Even strips are the source on PG and carry the well tie, odd strips the drain on VSS.
 set cx 40.0
 set cy [expr {5.0 + 5.835}]
-set hx [expr {24 * 1.29 + 0.67}]
-device pfet_g5v0d10v5 MSF $cx $cy $hx 5.835 w 10 l 1 nf 48 botc 0
+set hx [expr {20 * 1.29 + 0.67}]
+device pfet_g5v0d10v5 MSF $cx $cy $hx 5.835 w 10 l 1 nf 40 botc 0
 rect locali [expr {$cx - $hx}] [expr {$cy - 1}] [expr {$cx - $hx + 0.67}] [expr {$cy + 1}]
 set yb [expr {$cy - 5.18}]
-for {set k 0} {$k <= 48} {incr k} {
-    set x [expr {$cx + ($k - 24) * 1.29}]
+for {set k 0} {$k <= 40} {incr k} {
+    set x [expr {$cx + ($k - 20) * 1.29}]
     if {$k % 2 == 0} {
         stub $x $yb $y_pg_b
     } else {
         stub $x $yb $y_vss_b
     }
 }
-rect metal1 [expr {$cx - 24 * 1.29 + 0.165}] [expr {$cy + 5.025}] [expr {$cx + 24 * 1.29 - 0.165}] [expr {$cy + 5.255}]
+rect metal1 [expr {$cx - 20 * 1.29 + 0.165}] [expr {$cy + 5.025}] [expr {$cx + 20 * 1.29 - 0.165}] [expr {$cy + 5.255}]
 stub $cx [expr {$cy + 5.14}] $y_bg_t
 
 # substrate guard ring around the follower well, tied to VSS

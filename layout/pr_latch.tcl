@@ -118,6 +118,12 @@ ptrack -9.655 $pb $t_tail
 ptrack -0.555 $pb $t_tail
 ptrack 0.555 $pb $t_tail
 track -9.655 9.655 $t_tail
+
+# mirror the tail drain stub beside OUTN
+# The tail sits left of the core, so without this stub OUTP sees TAIL where OUTN sees
+# the n-tap ring.
+ptrack 9.655 $pb $t_tail
+
 foreach side {-1 1} {
     ptrack [expr {$side * 4.845}] $pb $t_x
     ptrack [expr {$side * 6.055}] $pb $t_x
@@ -146,7 +152,9 @@ set g_outn 10.6
 set g_tmb 10.6
 set g_in 11.8
 pgate 7.2 $pb 2 $g_outp
-pgate -7.2 $pb 2 $g_outn
+pgate -7.2 $pb 2 $g_outp
+via1 7.2 $g_outn
+via1 -7.2 $g_outn
 pgate -2.7 $pb 8 $g_in
 pgate 2.7 $pb 8 $g_in
 track -27.0 -14.5 $g_tmb
@@ -157,13 +165,17 @@ track -3.0 -2.4 $g_in
 track 2.4 3.0 $g_in
 
 # gates below the core: OUTP, RST, OUTN
-# RST lies between OUTP and OUTN, so its edges couple equally into both.
+# RST lies between OUTP and OUTN, so its edges couple equally into both. Both gate
+# stubs cross RST and carry pads at both tracks, because 0.07 fF more RST on one side
+# moves the offset by 0.6 mV.
 set g_outp2 -9.0
 set g_rst -9.6
 set g_outn2 -10.2
 foreach x {-11.0 -7.2 7.2 11.0} {ngate $x $nt 0.42 $g_rst}
-ngate 2.7 $nt 2 $g_outp2
+ngate 2.7 $nt 2 $g_outn2
 ngate -2.7 $nt 2 $g_outn2
+via1 2.7 $g_outp2
+via1 -2.7 $g_outp2
 track -12.0 11.0 $g_rst
 track -0.95 2.7 $g_outp2
 track -2.7 0.95 $g_outn2
@@ -266,10 +278,20 @@ track -9.85 -9.2 $a_clk
 track -8.2 -4.65 $a_clk
 track -2.05 -0.95 $a_clk
 track 0.95 2.05 $a_clk
-track 1.8 4.65 $a_q
+
+# run OUTNB left past OUTP, as OUTPB runs right past OUTN
+track -2.6 4.65 $a_q
+
+# place the remaining gate tracks
 track 6.3 12.45 $a_q
 track -1.8 9.85 $a_outpb
 track 7.25 20.0 $a_qb
+
+# cross both spines with CLKB
+# OUTP sees the clock gate on its left, so CLKB crosses both spines and a short finger
+# over the OUTN gate stub makes up the rest.
+track -8.2 8.2 -15.2
+wire metal2 2.05 -15.2 2.05 -15.8
 
 # gates below the logic
 set b_tm -26.2
@@ -307,12 +329,22 @@ wire metal1 21.0 -15.85 21.0 $m_c
 mcon 21.0 -15.85
 via1 21.0 $m_c
 
+# shield the buffers from their neighbours with TM
+foreach side {-1 1} {
+    wire metal1 [expr {$side * 3.35}] -17.2 [expr {$side * 3.35}] $a_clk
+    via1 [expr {$side * 3.35}] $a_tm
+    via1 [expr {$side * 3.35}] $a_clk
+    track [expr {$side * 2.6}] [expr {$side * 3.9}] $a_clk
+    wire metal1 [expr {$side * 2.05}] -24.9 [expr {$side * 2.05}] $b_tm
+    via1 [expr {$side * 2.05}] $b_tm
+}
+
 # ---- metal3 spines between the channels ----
 foreach {x ys} [list \
     -14.5 [list $m_a $g_tmb] \
     -13.5 [list $a_tm $b_tm] \
     -9.2 [list $a_clk $b_mid] \
-    -8.2 [list $a_clk $m_a $b_low] \
+    -8.2 [list $a_clk $m_a $b_low -15.2] \
     -1.8 [list $a_outpb $m_a $b_low] \
     -0.95 [list $g_outp $t_out $g_outp2 $a_clk $b_mid] \
     -12.0 [list $g_rst $m_b] \
@@ -323,6 +355,12 @@ foreach {x ys} [list \
     spine $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     foreach y $ys {via2 $x $y}
 }
+
+# give both spines the same pads at the gate tracks
+foreach {x y} [list -0.95 $g_outn2 0.95 $g_outp2] {
+    wire metal3 $x $y $x $y 0.19
+}
+foreach x {-0.95 0.95} {wire metal3 $x $g_outn $x $g_outp 0.19}
 
 # ---- ports ----
 foreach {name layer x y} {

@@ -50,6 +50,7 @@ proc pin {name layer x y} {
 }
 
 # bus heights
+set y_x     5.0
 set y_tail  5.8
 set y_share 6.6
 set y_rd_b  7.4
@@ -57,6 +58,7 @@ set y_pu    8.2
 set y_vaux  9.2
 set y_rd_t 23.0
 set y_vbp  23.0
+set y_ea   23.0
 set y_tmb  24.0
 
 # unit row: dummy, tail share, buffer shares about the diode, dummy
@@ -83,7 +85,7 @@ foreach unit $units {
         stub $xs $yb $y_vaux
         switch -glob $unit {
             MS  { stub $xd $yb $y_share }
-            MD  { stub $xd $yb $y_rd_b
+            MD  { stub $xd $yb $y_x
                   stub $cx $yg $y_rd_t }
             MB* { stub $xd $yb $y_pu }
         }
@@ -104,9 +106,18 @@ stub [expr {$x_off - 0.395}] [expr {$cy - 0.68}] $y_vaux
 stub [expr {$x_off + 0.395}] [expr {$cy - 0.68}] $y_rd_b
 stub $x_off [expr {$cy + 0.64}] $y_tmb
 
+# drain matching MC in its own well, source and ring on X
+set x_mc [expr {$x_off + 1.065 + 3.0 + 1.065}]
+set cy [expr {10.0 + 5.835}]
+device pfet_g5v0d10v5 MC $x_mc $cy 1.065 5.835 w 10 l 0.5 nf 1 botc 0
+rect locali [expr {$x_mc - 1.065}] [expr {$cy - 1}] [expr {$x_mc - 0.395}] [expr {$cy + 1}]
+stub [expr {$x_mc - 0.395}] [expr {$cy - 5.18}] $y_x
+stub [expr {$x_mc + 0.395}] [expr {$cy - 5.18}] $y_rd_b
+stub $x_mc [expr {$cy + 5.14}] $y_ea
+
 # tail clamp MCLAMP, 4 fingers of 8/4, ring on VAUX through its left side
 # Even strips are the source on SHARE, odd strips the drain on TAIL.
-set x_cl [expr {$x_off + 1.065 + 3.0 + 9.25}]
+set x_cl [expr {$x_mc + 1.065 + 3.0 + 9.25}]
 set cy [expr {10.0 + 4.835}]
 device pfet_g5v0d10v5 MCLAMP $x_cl $cy 9.25 4.835 w 8 l 4 nf 4 botc 0 viagl 100
 set yb [expr {$cy - 4.18}]
@@ -126,7 +137,8 @@ stub $x_cl [expr {$cy + 4.14}] $y_vbp
 set x_end [expr {$x_cl + 9.6}]
 hbus metal2 $y_tail 0.5 [expr {$x_cl - 4.6}] $x_end
 hbus metal2 $y_share 0.5 3.8 [expr {$x_cl + 8.8}]
-hbus metal2 $y_rd_b 0.5 -1.7 [expr {$x_off + 0.6}]
+hbus metal2 $y_rd_b 0.5 -1.7 [expr {$x_mc + 0.6}]
+hbus metal2 $y_x 0.5 [expr {1.315 + 5 * 2.63 + 0.2}] [expr {$x_mc - 0.2}]
 hbus metal2 $y_pu 0.5 6.3 [expr {$x_row - 1.7}]
 hbus metal2 $y_vaux 0.8 -0.2 $x_end
 
@@ -137,6 +149,7 @@ vbus3 -1.5 $y_rd_b $y_rd_t
 # gate buses above
 hbus metal2 $y_vbp 0.5 [expr {$x_cl - 2.0}] [expr {$x_cl + 2.0}]
 hbus metal2 $y_tmb 0.5 [expr {$x_off - 0.4}] [expr {$x_off + 2.0}]
+hbus metal2 $y_ea 0.5 [expr {$x_mc - 0.4}] [expr {$x_mc + 2.0}]
 
 # ports
 pin VAUX  metal2 10.0 $y_vaux
@@ -145,6 +158,7 @@ pin VBP   metal2 [expr {$x_cl + 1.5}] $y_vbp
 pin TMB   metal2 [expr {$x_off + 1.5}] $y_tmb
 pin PU    metal2 10.0 $y_pu
 pin TAIL  metal2 [expr {$x_end - 0.5}] $y_tail
+pin EA    metal2 [expr {$x_mc + 1.5}] $y_ea
 
 # check and write
 select top cell

@@ -11,7 +11,7 @@ xlatch VIN VAUX VSS EA DIO CLKA TM CMP pr_latch
 * gate buffer with the replica and its mirror
 xbuf    VAUX VSS EA DIO VBP TM TMB PG pr_buf
 xrep    RD PGR VOUT VIN pr_rep
-xmirror VAUX RD VBP TMB PG TAIL pr_mirror
+xmirror VAUX RD VBP TMB PG TAIL EA pr_mirror
 
 * estimate the wiring between the leaves
 * Each leaf is drawn, but the wires that join them are not, so these loads stand in for them.

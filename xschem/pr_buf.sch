@@ -34,12 +34,12 @@ C {devices/lab_pin.sym} 20 -390 0 0 {name=l12 lab=VSS}
 T {holds the follower gate at VSS in trim, with Cc; L = 2 keeps its leakage at 125 C off the gain} 50 -400 0 0 0.2 0.2 {}
 
 T {source follower and pull-up} 400 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -520 0 0 {name=MSF W=480 L=1 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -520 0 0 {name=MSF W=400 L=1 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -550 0 0 {name=l13 lab=PG}
 C {devices/lab_pin.sym} 380 -520 0 0 {name=l14 lab=BG}
 C {devices/lab_pin.sym} 420 -490 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 -520 0 0 {name=l16 lab=PG}
-T {own n-well on PG: with the well on VAUX the body effect lifts PG above the no-load level at tt; W/L 480 keeps it near weak inversion up to 220 uA, so its gm holds the local loop through the replica 6 dB down at 20-30 MHz} 450 -530 0 0 0.2 0.2 {}
+T {own n-well on PG: with the well on VAUX the body effect lifts PG above the no-load level at tt; W/L 400 holds the local loop through the replica under -6 dB, and its VSG keeps EA 0.2 V under the amplifier ceiling at 50 mA and ff 125 C} 450 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -650 0 0 {name=MPU W=160 L=4 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -680 0 0 {name=l17 lab=VAUX}
 C {devices/lab_pin.sym} 380 -650 0 0 {name=l18 lab=VBP}

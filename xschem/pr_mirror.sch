@@ -11,14 +11,15 @@ C {devices/ipin.sym} -400 -640 0 0 {name=p3 lab=VBP}
 C {devices/ipin.sym} -400 -620 0 0 {name=p4 lab=TMB}
 C {devices/opin.sym} -400 -600 0 0 {name=p5 lab=PU}
 C {devices/opin.sym} -400 -580 0 0 {name=p6 lab=TAIL}
+C {devices/ipin.sym} -400 -560 0 0 {name=p7 lab=EA}
 
-T {replica diode} 0 -760 0 0 0.3 0.3 {}
+T {replica diode and its drain matching} 0 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -650 0 0 {name=MD W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -680 0 0 {name=l1 lab=VAUX}
 C {devices/lab_pin.sym} -20 -650 0 0 {name=l2 lab=RD}
-C {devices/lab_pin.sym} 20 -620 0 0 {name=l3 lab=RD}
+C {devices/lab_pin.sym} 20 -620 0 0 {name=l3 lab=X}
 C {devices/lab_pin.sym} 20 -650 0 0 {name=l4 lab=VAUX}
-T {takes 0 to 50 uA, 1/1000 of the load} 50 -660 0 0 0.2 0.2 {}
+T {takes 0 to 50 uA, 1/1000 of the load; drain on X, not RD, so that its VSD follows the units'} 50 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -520 0 0 {name=MOFF W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -550 0 0 {name=l5 lab=VAUX}
 C {devices/lab_pin.sym} -20 -520 0 0 {name=l6 lab=TMB}
@@ -26,6 +27,12 @@ C {devices/lab_pin.sym} 20 -490 0 0 {name=l7 lab=RD}
 C {devices/lab_pin.sym} 20 -520 0 0 {name=l8 lab=VAUX}
 T {turns both shares off in trim and while power is not good} 50 -530 0 0 0.2 0.2 {}
 
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -260 0 0 {name=MC W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -290 0 0 {name=l51 lab=X}
+C {devices/lab_pin.sym} -20 -260 0 0 {name=l52 lab=EA}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l53 lab=RD}
+C {devices/lab_pin.sym} 20 -260 0 0 {name=l54 lab=X}
+T {drain matching: a small copy of the follower, gate on EA, so X sits within 0.1 V of PG wherever PG is above RD (the slow corner, heavy loads); own n-well on X like the follower's on PG; 10/0.5 keeps its gate coupling from RD into EA small for the load step} 50 -270 0 0 0.2 0.2 {}
 T {buffer share, 7 units: 0.7 % of the load} 400 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -650 0 0 {name=MB1 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -680 0 0 {name=l9 lab=VAUX}
@@ -62,7 +69,7 @@ C {devices/lab_pin.sym} 420 100 0 0 {name=l141 lab=VAUX}
 C {devices/lab_pin.sym} 380 130 0 0 {name=l142 lab=RD}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l143 lab=PU}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l144 lab=VAUX}
-T {seven units: the gate slew for the load step; the 1.5 mm array keeps the local loop under -7 dB} 450 -270 0 0 0.2 0.2 {}
+T {seven units: the gate slew for the load step; the 1.5 mm array keeps the local loop near -7 dB} 450 -270 0 0 0.2 0.2 {}
 
 T {tail share, 1 unit clamped near 3 uA} 1000 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -650 0 0 {name=MS W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

@@ -6,8 +6,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 140 -80 140 -80 -20 {}
-T {Written by scripts/make_symbols.py from pr_mirror.sch} -80 170 0 0 0.15 0.15 {}
+P 4 5 -80 -20 80 -20 80 160 -80 160 -80 -20 {}
+T {Written by scripts/make_symbols.py from pr_mirror.sch} -80 190 0 0 0.15 0.15 {}
 T {@symname} -60 -50 0 0 0.3 0.3 {}
 T {@name} 90 -50 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
@@ -28,3 +28,6 @@ T {PU} -75 74 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=TAIL dir=out}
 T {TAIL} -75 94 0 0 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=EA dir=in}
+T {EA} -75 114 0 0 0.15 0.15 {}

@@ -1,0 +1,134 @@
+PufferRail trim search against a known offset
+
+.include ../spice/pr_reg.spice
+.include ../spice/pr_logic.spice
+.include supplies.spice
+.param vdd=1.8 vaux=3.3 vin_ac=0 vsense=1.2
+.param logic_ohms=1 bench_ohms=1e12 mode=0 code4=1 code3=0 code2=0 code1=0 code0=0
+.param offset_lsb=0 unit_w=0.42 base_w=7
+.param w_ea={base_w + offset_lsb*unit_w} w_dio={base_w - offset_lsb*unit_w} offset_in={offset_lsb}
+
+* drive the sense input from the bench
+* The loop stays open, so the amplifier alone sets where EA meets DIO.
+vsense_src VSENSE 0 {vsense}
+xdut VIN VAUX 0 VOUT VSENSE REF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE EQ CMP PGOOD pr_reg
+iload VOUT 0 1m
+
+* add a known offset through two copies of a DAC unit on DIO
+* One DAC unit has the W/L of 0.42/20, and a code step moves one unit from DIO to EA, so a
+* width difference of 2 x 0.42 um at L = 20 um is one LSB. Each copy follows the tail current, as a
+* mismatch does, and the common 7 um keeps both widths legal over +/-15 LSB.
+xoffset_ea  xdut.xcore.ea  xdut.xcore.dio 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=20 W={w_ea} nf=1
++ ad={0.29*w_ea} as={0.29*w_ea} pd={2*(w_ea + 0.29)} ps={2*(w_ea + 0.29)}
+xoffset_dio xdut.xcore.dio xdut.xcore.dio 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=20 W={w_dio} nf=1
++ ad={0.29*w_dio} as={0.29*w_dio} pd={2*(w_dio + 0.29)} ps={2*(w_dio + 0.29)}
+
+* run the search through the logic
+ven_src  en_src  0 pwl(0 0 30u 0 30.005u {vdd})
+ren      en_src  EN 1k
+vclk_src clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+rclk     clk_src CLK 1k
+xlogic VIN 0 EN CLK PGOOD CMP READY LMODE LEQ L4 L3 L2 L1 L0 pr_logic
+cready READY 0 5f
+
+* hand the trim pins to the logic or to fixed bench levels
+* Both paths stay in the circuit, so every later analysis keeps this sample's mismatch.
+rl4 L4 TRIM4 {logic_ohms}
+rl3 L3 TRIM3 {logic_ohms}
+rl2 L2 TRIM2 {logic_ohms}
+rl1 L1 TRIM1 {logic_ohms}
+rl0 L0 TRIM0 {logic_ohms}
+rlm LMODE TRIM_MODE {logic_ohms}
+rle LEQ EQ {logic_ohms}
+vb4 b4 0 {code4*vdd}
+vb3 b3 0 {code3*vdd}
+vb2 b2 0 {code2*vdd}
+vb1 b1 0 {code1*vdd}
+vb0 b0 0 {code0*vdd}
+vbm bm 0 {mode*vdd}
+rb4 b4 TRIM4 {bench_ohms}
+rb3 b3 TRIM3 {bench_ohms}
+rb2 b2 TRIM2 {bench_ohms}
+rb1 b1 TRIM1 {bench_ohms}
+rb0 b0 TRIM0 {bench_ohms}
+rbm bm TRIM_MODE {bench_ohms}
+rbe 0 EQ {bench_ohms}
+
+.control
+save TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY VIN xdut.fb xdut.xcore.ea xdut.xcore.dio REF
+tran 50n 200u
+
+* read the code that the search left
+let last = length(READY) - 1
+let vin_level = v(VIN)
+let half = 0.5 * vin_level[last]
+let found = 0
+let weight = 16
+foreach bit TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+  let level = v($bit)
+  if level[last] > half
+    let found = found + weight
+  end
+  let weight = weight / 2
+end
+let ready_level = READY[last] / vin_level[last]
+set found_code = "$&found"
+print found ready_level
+
+* sweep the offset at every code in normal mode
+* Results live in variables, because each analysis opens a new plot.
+alterparam logic_ohms = 1e12
+alterparam bench_ohms = 1
+alterparam mode = 0
+set code = 0
+set best_code = -1
+set best_offset = 1
+set offset_mid = 1
+set offset_found = 1
+while $code < 32
+  let c = $code
+  let b4 = floor(c / 16)
+  let b3 = floor(c / 8) - 2 * floor(c / 16)
+  let b2 = floor(c / 4) - 2 * floor(c / 8)
+  let b1 = floor(c / 2) - 2 * floor(c / 4)
+  let b0 = c - 2 * floor(c / 2)
+  alterparam code4 = $&b4
+  alterparam code3 = $&b3
+  alterparam code2 = $&b2
+  alterparam code1 = $&b1
+  alterparam code0 = $&b0
+  reset
+  dc vsense_src 1.17 1.23 0.0005
+  meas dc fb_balance find v(xdut.fb) when v(xdut.xcore.ea)=v(xdut.xcore.dio)
+  meas dc ref_level find v(REF) at=1.2
+  let offset = fb_balance - ref_level
+  let size = abs(offset)
+  if size < $best_offset
+    set best_offset = "$&size"
+    set best_code = $code
+  end
+  if $code = 16
+    set offset_mid = "$&size"
+  end
+  if $code = $found_code
+    set offset_found = "$&size"
+  end
+  if $code = 0
+    set offset_low = "$&offset"
+  end
+  if $code = 31
+    set offset_high = "$&offset"
+  end
+  let next = c + 1
+  set code = "$&next"
+end
+
+* report the offsets at mid code and at the code found
+let vos_untrimmed_mv = $offset_mid * 1000
+let vos_trimmed_mv = $offset_found * 1000
+let best_code = $best_code
+let code_error_lsb = abs($found_code - $best_code)
+let lsb_mv = ($offset_low - $offset_high) / 31 * 1000
+print vos_untrimmed_mv vos_trimmed_mv best_code code_error_lsb lsb_mv
+.endc
+.end

@@ -14,6 +14,8 @@ pr_latch is now a plainly clocked StrongARM. RST is high while CLKA is high or T
 
 The input pair grew from 4/4 to 8/4 and the latch pairs from 1/1 to 2/2. The offset bench (bisection at 0.9 V common mode, tt, 20 mismatch samples, schematic) gives a sigma of 3.8 mV, with samples from -7.2 to 6.7 mV. The 4/4 pair with 1/1 latch pairs gave 5.4 mV.
 
+The first drawn latch had a systematic offset of +1.0 mV at tt without mismatch, from wiring that was not mirrored about the core, and on the extracted netlist it read +1 mV as negative. The layout now balances OUTP and OUTN to every other net (doc/failures/latch-layout-offset.md), and the offset is +0.03 mV.
+
 ## Results
 
 | run | figure |
@@ -23,14 +25,12 @@ The input pair grew from 4/4 to 8/4 and the latch pairs from 1/1 to 2/2. The off
 | trim, fast, 10 samples, schematic | code error 0 in every sample |
 | latch_history (benches/core/latch.sp), tt, slow, fast, schematic | 0 wrong decisions |
 | latch (benches/latch.sp), tt, slow, fast, schematic | latch_ok 1, t_resolve 57 to 79 ns |
-| trim, tt, 10 samples, drawn latch extracted | code error 0 to 1 (3 samples at +1) |
-| latch_history, tt, slow, fast, extracted | 3 wrong decisions, +1 mV after -100 mV at each common mode |
-| offset bench, tt, no mismatch, extracted | +1.0 mV |
+| trim, tt, 10 samples, drawn latch extracted | code error 0 to 1 (4 samples at +1) |
+| latch_history, tt, slow, fast, extracted | 0 wrong decisions |
+| offset bench, tt, no mismatch, extracted | +0.03 mV |
 
 Sample 1 at slow now ends at code 16, the best code.
 
 ## Known residue
-
-The drawn latch has a systematic offset of +1.0 mV at tt without mismatch, so on the extracted netlist it reads +1 mV as negative and latch_history is not met. The offset comes from small differences in the wiring capacitance of OUTP and OUTN: OUTP couples 0.12 fF more to CLKB and 0.11 fF more to TAIL, and OUTN 0.12 fF more to VAUX and 0.24 fF more to OUTPB. Adding the missing capacitance to the extracted netlist by hand brings the offset to 0.26 mV. The first layout had -2.7 mV, mostly from the TAIL wire running along the OUTP side and from RST lying next to OUTP alone below the core.
 
 The search and the DC sweep do not balance at the same point. From the found codes and the sweep's zero crossings, the search balances 0.94 to 1.1 LSB above the sweep at slow (about 0.2 mV at the amplifier input), 0.70 to 0.79 LSB above it at tt and 0.24 to 0.54 LSB above it at fast. With the 4/4 pair the shift at slow was 0.53 to 0.67 LSB, so it grows with the pair's width. That points to the charge that the pair draws from its gates at the start of evaluation, which lands on EA (high-impedance in trim) while DIO sits on the load mirror's diode. The search ends at the highest code that still reads positive, so the shift turns its rounding down into rounding up, and at slow most samples end one code above the best. A narrower, longer pair of the same area should reduce the shift without raising the offset.
