@@ -3,6 +3,7 @@
 SHELL       := bash
 export PDK  ?= sky130A
 CONFIG      := signoff/pufferrail.toml
+CORE_CONFIG := signoff/pr_core.toml
 BENCH       ?= powerup
 CORNER      ?= tt
 PYTHON      ?= python3
@@ -51,6 +52,7 @@ powerup: all
 	signoff sim $(CONFIG) powerup --corner tt --samples 0
 
 signoff: all
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # test the measurements, then sign off whole
@@ -58,6 +60,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending"
 	@cat signoff/pending
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # plot the datasheet curves from the last sign-off run

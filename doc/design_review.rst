@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Two sets of cases came out of it, the DR findings and a second reading of the plan (S1 and S2). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/pufferrail.toml`` on the schematic netlists unless a row says otherwise. None comes from an extracted layout or from the model, neither of which exists yet.
+The plan was reviewed twice before the circuits it describes existed: once before the first cut (the DR findings, with a second reading of that plan as S1 and S2) and once before the core was drawn (R1 to R5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Figures marked "drawn core" come from ``signoff sim signoff/pufferrail.toml`` on this revision with the six core leaves simulated from their extracted layouts. Figures marked "schematic" come from the same benches on the schematic netlists. No figure comes from the model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -15,45 +15,82 @@ The plan was reviewed before any circuit existed. Two sets of cases came out of 
    * - DR1
      - Fast corner, 10-50 mA: low PMOS thresholds push the EA level the loop needs above the amplifier's ceiling, and the FB-side input device leaves saturation.
      - high
-     - The input pair's n-well is on VAUX, which lifts the tail node and the ceiling. The follower's n-well was first on VAUX as planned, but the body effect then kept PG above the no-load level at typical (doc/failures/buffer-body-effect.md), so the follower sits in its own n-well on PG.
-     - Bench ``headroom`` at every corner, at 0, 10 and 50 mA, prints EA, the tail node, PG, VOUT, the FB-side device's VSD beyond saturation and the amplifier's DC gain. Row ``amp_headroom`` (at least 0.2 V): met, least margin 0.70 V at typical, 0.83 V slow and 0.49 V fast. The amplifier's DC gain is 47 to 50 dB, short of the plan's 54 dB; the search still lands within one code of the best (DR4).
+     - The input pair's n-well is on VAUX, which lifts the tail node and the ceiling. The follower sits in its own n-well on PG (doc/failures/buffer-body-effect.md) and is 400/1, whose VSG keeps EA low enough at 50 mA (doc/failures/headroom-net-measure.md).
+     - Bench ``headroom`` at every corner, at 0, 10 and 50 mA, with the loop opened at the divider top. VSD is v(TAIL) - v(EA), and saturation is where the gain from FB to EA, from small DC steps, has halved. Row ``amp_headroom`` (at least 0.2 V), drawn core: 0.449 V typical, 0.565 V slow, 0.217 V fast (at 50 mA). The amplifier's DC gain there is 47.3 to 49.5 dB.
    * - DR2
      - Pass gate capacitance counted twice drops the gate pole and the margin at 5 mA.
      - high
      - The wire load on PG in pr_reg.spice is only the gate bus (20 ohm with 0.5 pF at each end). The array's capacitance comes from its own device model.
-     - Bench ``headroom`` prints the array's cgg, cgs and cgd from ``.op`` and the whole PG node's capacitance from its admittance at 100 MHz: cgg is 1.7 to 2.6 pF for the 3 mm array and the PG node totals 4.4 to 5.5 pF over the three loads and corners.
+     - Bench ``headroom`` prints the array's cgg from ``.op`` and the whole PG node's capacitance from its admittance at 100 MHz. With the 1.5 mm array, drawn core: cgg 0.9 to 1.4 pF, PG node 2.5 to 3.6 pF over the three loads and corners.
    * - DR3
      - Phase margin at 2-5 mA, where the pass enters moderate inversion and crossover approaches the output pole.
      - high
-     - Tail share of one unit (0.1 % of the load) clamped near 3 uA, fixed 20 uA pull-up, buffer share of four units, Cc = 3 pF with the buffer gate in C_EA, C1 = 5 pF.
-     - Bench ``stability`` at every corner sweeps 14 loads (three a decade, with 1, 2, 3, 4, 5, 7 and 10 mA) and prints phase margin, crossover and gain margin at each. Row ``phase_margin``: met, least 58.7 degrees at typical, 62.9 slow and 53.5 fast, each at no load. From 2 to 5 mA the margin is 80 to 89 degrees at every corner, with crossover at 0.27 to 0.55 MHz.
+     - Tail share of one unit (0.1 % of the load) clamped near 3 uA, fixed 20 uA pull-up, buffer share of seven units, Cc = 4.4 pF with the buffer gate in C_EA, C1 = 5 pF. Cc grew from 3 pF when the trim DAC's larger units loaded DIO (doc/failures/dac-load-phase-margin.md).
+     - Bench ``stability`` at every corner sweeps 14 loads and prints phase margin, crossover and gain margin at each. Row ``phase_margin``, drawn core: least 64.6 degrees typical, 68.1 slow and 60.9 fast, each at no load, where the crossover is 3.9 to 6.4 kHz. From 2 to 5 mA the margin is 80 to 89 degrees.
    * - DR4
-     - The search reads the previous trial: a slow trim amplifier loaded by the buffer gate, never reset between trials.
+     - The search reads the previous trial, and a decision can depend on the one before.
      - high
-     - In trim the buffer gate is cut from EA, an equalize switch shorts EA to DIO for the first clock of each bit, the tail is 4 uA, and each bit takes two clocks with the latch firing on the falling edge inside the second. The trim bench carries the whole of pr_reg.
-     - Bench ``trim`` runs the search through the logic, then sweeps all 32 codes at DC and compares the code found with the best one, 10 mismatch samples. Row ``trim_code_error`` (at most 1 LSB): the code found is within one code of the best in 29 of 30 samples (three corners, 10 samples each). Slow sample 1 ends three codes off, because the latch read +118 mV as negative once (doc/failures/latch-decision.md); the row is on signoff/pending. The run with a known offset stepped over +/-5 mV is not built, because in trim both inputs are tied to REF inside pr_ea; it is on signoff/pending.
+     - In trim the buffer gate is cut from EA, an equalize switch shorts EA to DIO for the first clock of each bit, the tail is 4 uA, and each bit takes two clocks. The latch is a StrongARM that resets on every clock and holds its decision in an SR latch. The first cut's latch had a stable "done" state that needed no decision, so it once kept the equalize-phase result with 118 mV at its input (doc/failures/latch-decision.md).
+     - Bench ``trim`` (search, then a 32-code DC sweep, 10 mismatch samples): row ``trim_code_error`` (at most 1 code) in the sign-off run. The known-offset run (``make dr4``) enters an offset through two bench copies of a DAC unit (0.42/20 per unit, W stepped with the offset, gate on DIO) sinking from EA and DIO, in quarter-LSB steps, drawn core, no mismatch. At fast, -2 to +2 LSB: the search ends one code above the best of the 32-code sweep at every step run. At slow, -8 to -2.25 LSB: one to three codes above the best (two at most steps), so the search misses one code there. Listed on signoff/pending.
+   * - DR4a
+     - Why the search so often ends exactly one code below, or above, the best code of the sweep.
+     - low
+     - None needed inside one code. The search keeps a trial bit while CMP is high, so it ends at the highest code that still reads positive: a round-down, where the sweep's best is the nearest code. With a latch that balanced exactly where the DC sweep does, every sample whose balance point lies in the upper half of an LSB would end one code below. The first cut's latch leaned towards its stored low state, which made that worse. The StrongARM's input charge lands on EA, which is high-impedance in trim while DIO sits on the mirror diode, so the search now balances 0.24 to 1.1 LSB above the DC sweep (most at slow, where the LSB is smallest), and the remaining errors are +1.
+     - Trim runs at tt, slow and fast, 10 samples each, on the schematic with the new latch: code error 0 to 1 at every corner. The extra load of the known-offset devices on EA and DIO adds to that shift at slow (DR4 above).
    * - DR5
-     - Power-up order and supply dips: the search decides on a dead amplifier, VAUX-first start, VIN dips with EN high.
+     - Power-up order and supply dips: the search decides on a dead amplifier, VAUX-first start, VIN dips with EN high, VOUT held above a collapsing VIN.
      - high
-     - pr_pgood holds the logic in reset, clamps PG, turns the mirror shares off and forces the trim mode until the bias runs, VIN is above about 1.4 V and VAUX above about 2.7 V.
-     - Tested with the next piece of work, apart from the late VAUX case under S2. On signoff/pending.
+     - pr_pgood holds the logic in reset, clamps PG, turns the mirror shares off and forces every level shifter and the trim mode until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V. Forcing every shifter removed 45 uA a shifter of crowbar current with VIN absent (doc/failures/shifters-without-vin.md). A GOODB-gated nfet_g5v0d10v5 with about 120 ohm of res_high_po (pr_discharge) discharges VOUT while power is not good.
+     - Bench ``vauxfirst`` (VAUX first, VIN held at 0 V for 300 us, EN tied to VIN), every corner, schematic: VAUX draws 25 to 37 uA with VIN absent, VOUT stays below 1 uV, the search then finds code 16 and VOUT is within 2 % 224 to 284 us after VIN rises. Bench ``latevaux`` covers VIN first with EN tied to VIN. Bench ``dips`` (VIN 1.8 to 0.3 V and to 1.2 V, 20 us low, 1 us and 10 us edges, EN held high, 0 and 10 mA), every corner, schematic: READY falls in every dip, the search runs again and finds the same code, and VOUT returns within 2 % in 136 to 382 us. VOUT stands at most 0.24 V above VIN at typical and slow but 0.33 V at fast with 1 us edges and no load, because pr_pgood sees the fall about 0.4 us late (doc/failures/dip-pwell-fast.md). Row ``dips_pwell`` is on signoff/pending.
    * - DR6
      - The trim holds only at its own temperature, because the DAC's correction scales with absolute temperature.
      - medium
-     - Amplifier devices of 600 um2, DAC range of about +/-5 mV.
-     - Tested with the next piece of work. On signoff/pending.
+     - Amplifier devices of 600 um2, DAC range of about +/-5 mV at slow.
+     - Bench ``crosstemp`` runs the search at the corner's own temperature, holds the code, changes the temperature inside the run and reads VOUT at 0, 1, 10, 25 and 50 mA (slow runs at 125 C, fast at -40 C, typical at 125 C). Schematic, nominal sample: 0.67 % worst at slow, 0.18 % at fast. Row ``crosstemp_accuracy`` (2 %, 5 samples a corner) in the sign-off run. A plain run of the slow deck at 125 C with the same code held gave the same VOUT within 1 uV at all five loads, so the temperature change inside a run gives the plain operating point.
    * - DR7
      - Release overshoot: the tail share and a stale Cc drive VOUT past 1.2 V when the loop is released.
      - medium
-     - Cc and the follower gate are held at VSS during the trim, so EA restarts from zero (doc/failures/release-overshoot.md). Parking them on DIO, as first planned, gave 1.355 V (``signoff sim`` at tt, schematic).
-     - Bench ``powerup`` at every corner prints the VOUT peak after enable and the time to 2 %. Rows ``release_peak`` (at most 1.26 V) and ``startup``: met, VOUT peaks at 1.239 V typical, 1.230 V slow and 1.243 V fast, and settles within 2 % 210, 264 and 180 us after enable.
+     - Cc and the follower gate are held at VSS during the trim, so EA restarts from zero (doc/failures/release-overshoot.md).
+     - Bench ``powerup`` at every corner. Row ``release_peak`` (at most 1.26 V): 1.234 V typical, 1.224 V slow and 1.246 V fast on the schematic before the drawn core was keyed in; the sign-off run gives the drawn-core figures.
    * - S1
      - At release VOUT runs far above 1.2 V at every power-up, and no row sees it.
      - high
-     - As DR7. The shares stay on, because the tail share that follows the charging current is what lets EA rise with VOUT from zero.
-     - Row ``release_peak`` in the project's configuration, as DR7.
+     - As DR7.
+     - Row ``release_peak``, as DR7.
    * - S2
      - PGOOD does not check VAUX, so with EN tied to VIN and a slow, late VAUX ramp the search runs on a dead amplifier and keeps a wrong code.
      - high
-     - pr_pgood also requires VAUX above a threshold with hysteresis (rising 2.70 V at typical, 2.77 V slow, 2.63 V fast, with about 0.12 V of hysteresis, from the bias bench's 1 ms ramp).
-     - Bench ``latevaux``: EN tied to VIN, VIN up first, VAUX ramped over 3 ms, at every corner; it prints VAUX at the last decision of the search and the code found. Row ``late_vaux_code`` (at most 1 LSB from code 16, the best code of a nominal sample): met, the search took its last decision with VAUX at 2.78 to 2.88 V and found code 16 at typical and slow and a neighbouring code at fast.
+     - pr_pgood also requires VAUX above a threshold with hysteresis (rising 2.70 V at typical).
+     - Bench ``latevaux``, every corner. Row ``late_vaux_code`` (at most 1 LSB from code 16) in the sign-off run.
+   * - R1
+     - With pr_ea drawn, the headroom bench read device internals that extraction renumbers, so amp_headroom would go void; the follower's n-well adds about 0.15 pF to PG against thin undershoot margin.
+     - high
+     - Headroom comes from nets only (DR1). The undershoot margin was won on the schematic first: the array is halved to 1.5 mm and the buffer share is seven units (doc/failures/local-loop.md), so the PG node is 2.5 to 3.6 pF with the drawn buffer against 4.4 to 5.5 pF before.
+     - Rows ``amp_headroom`` and ``undershoot`` at every corner with the layout keys in place. Undershoot, drawn core: 106 mV typical, 102 mV slow, 138 mV fast (limit 150 mV). The local loop (row ``adaptive_loop``, -6 dB): -7.32 dB typical, -6.76 dB slow, -7.89 dB fast. Both meet their limits but miss the -7 dB and 135 mV that would leave room for more layout.
+   * - R2
+     - model_agreement cannot fail while the transistors' DC error is only a few millivolts.
+     - high
+     - The locked row now compares the model and the transistors with the code held at 0, 16 and 31 and at the code found, 5 samples.
+     - Built with the model, not yet. On signoff/pending.
+   * - R3
+     - dac_dnl is vacuous without mismatch; with a unit sigma of about 6 %, about one sample in eight misses 0.5 LSB.
+     - medium
+     - Each DAC unit is now two parallel chains of two 0.42/20 devices, which keeps W/L and the step and halves the unit's mismatch (doc/failures/dac-carry-mismatch.md).
+     - Bench ``dac`` of signoff/pr_core.toml, 5 samples a corner: 0.34, 0.43 and 0.26 LSB worst on the schematic at tt, slow and fast; 0.15, 0.20 and 0.15 LSB on the extracted layout. 20 samples at slow on the extracted layout: 0.39 LSB.
+   * - R4
+     - A fixed current into DIO reads as I/gm, so a known offset made that way differs between the search and the sweep.
+     - medium
+     - The known offset goes through bench copies of a DAC unit on DIO, which follow the tail current as a mismatch does.
+     - ``make dr4``, as DR4.
+   * - R5
+     - A VIN dip at no load leaves VOUT near 1.1 V against 0.3 V of VIN, forward-biasing the isolated p-well.
+     - high
+     - pr_discharge, as DR5.
+     - Bench ``dips`` at 0 and 10 mA with 1 us and 10 us edges, as DR5. Worst VOUT - VIN: 0.33 V at fast, no load, 1 us edges; 0.24 V or less elsewhere.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest testbench outside CI at four crossings of the corner ranges, with the drawn core extracted: ss at -40 C with VIN 1.98 V and VAUX 3.6 V (slow_high_supply), ff at 125 C with VIN 1.62 V and VAUX 3.0 V (fast_low_supply), and the two corners with the passives opposite to the transistors (slow_low_passives, fast_high_passives). The configuration is review/review.toml, which copies the limits of the rows that those benches print.
+
+CROSSINGS_TABLE

@@ -24,7 +24,8 @@ req   low_src  EQ  10k
 * amplifier, gate buffer and pass array as in pr_core
 xea   VAUX 0 REF FB VBP TM TMB EQ TAIL EA DIO pr_ea
 xbuf  VAUX 0 EA DIO VBP TM TMB PG pr_buf
-xpass VIN PG VOUT pr_pass
+* The pass array stays schematic, so its one device from xschem/pr_pass.sch is placed here.
+xpass VIN PG VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1500 nf=150 ad=217.5 as=220.4 pd=1543.5 ps=1564.08 nrd=0.000193 nrs=0.000193 sa=0 sb=0 sd=0
 cbus  PG 0 1p
 
 * load the output and divide it back to FB

@@ -43,7 +43,8 @@ xmirror VAUX RD VBP TMB PU TAIL EA pr_mirror
 * find the pass gate level of each load on a pass array of its own, VOUT held at 1.2 V
 vgate_src PGS 0 2.0
 vout_src  VOUT 0 1.2
-xpass VIN PGS VOUT pr_pass
+* The pass array stays schematic, so its one device from xschem/pr_pass.sch is placed here.
+xpass VIN PGS VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1500 nf=150 ad=217.5 as=220.4 pd=1543.5 ps=1564.08 nrd=0.000193 nrs=0.000193 sa=0 sb=0 sd=0
 
 .control
 set num_threads=1

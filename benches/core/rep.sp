@@ -13,7 +13,8 @@ vpg_src pg_src 0 2.0
 rbus    pg_src PG 20
 
 * pass array and replica on one gate and one source
-xpass VIN PG VOUT pr_pass
+* The pass array stays schematic, so its one device from xschem/pr_pass.sch is placed here.
+xpass VIN PG VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1500 nf=150 ad=217.5 as=220.4 pd=1543.5 ps=1564.08 nrd=0.000193 nrs=0.000193 sa=0 sb=0 sd=0
 xrep  RD_SENSE PG VOUT VIN pr_rep
 
 * hold the replica drain at the mirror diode's level

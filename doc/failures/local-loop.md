@@ -12,6 +12,10 @@ The adaptive bench breaks the loop from PG through the replica, the mirror and t
 | 4 | as 3, measured with EA held (the loop as defined) | -5.0 dB | 110 mV |
 | 5 | 320/1 follower, EA held | -6.3 dB (slow -5.9) | 110 mV |
 | 6 | 480/1 follower, EA held | slow -6.3, fast -7.1 | slow 88, fast 146 mV |
+| 7 | 3 mm array, 30 uA fixed pull-up | slow -7.2 | fast 149 mV |
+| 8 | 2 mm array, six share units | slow -6.5 | fast 131 mV |
+| 9 | 1.5 mm array, seven share units, Cc 4.4 pF | slow -7.14, fast -8.0 | slow 102, fast 134 mV |
+| 10 | as 9, with the mirror diode's drain held near PG by a cascode and a 400/1 follower | slow -6.76, fast -7.89 (drawn core) | slow 102, fast 138 mV (drawn core) |
 
 Six mirror units rang through this loop in the load step and dipped 247 mV, with a 10 mm array.
 
@@ -23,8 +27,10 @@ The first three attempts measured the return ratio of the replica with everythin
 
 ## Fix
 
-Attempt 6 is in the design. Its figures are in the README's results table.
+Attempt 10 is in the design. The halved array works in stronger inversion at the loads where the loop peaks (5 to 20 mA), so its gm over I falls against the follower's, and the loop gains less for the same share. That room paid for seven share units instead of four, which is what brings the fast load step from 146 to about 135 mV. The array's smaller gate also lowers PG's capacitance from 4.4-5.5 to 2.3-3.4 pF. The cascode in the mirror (doc/failures/mirror-share-headroom.md) and the smaller follower (doc/failures/headroom-net-measure.md) each cost a little of the loop margin. A wider fixed pull-up helps little at 10 mA and costs quiescent current. The local loop stays inside the -6 dB limit at every corner, but short of the -7 dB that would leave room for more layout.
+
+The halved array has one more cost: the rejection from VIN at 100 kHz and 50 mA (a stretch row) falls from 37 to 27 dB at slow, because the array sits closer to triode with only 0.42 V across it.
 
 ## Runs
 
-Attempts 1 to 5 come from `signoff sim signoff/pufferrail.toml adaptive` and `loadstep` at the named corners on the schematic. Attempt 6 and the return ratio come from the sign-off run on the schematic.
+Attempts 7 to 9 come from plain ngspice copies of the sign-off adaptive and loadstep decks with the sizes edited, on the schematic, and attempt 9 again from `signoff sim` at every corner. Attempt 10 comes from `signoff sim signoff/pufferrail.toml adaptive loadstep --corner tt,slow,fast` with the six core leaves extracted. Attempts 1 to 5 come from `signoff sim signoff/pufferrail.toml adaptive` and `loadstep` at the named corners on the schematic. Attempt 6 and the return ratio come from the sign-off run on the schematic.
