@@ -31,7 +31,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - The search reads the previous trial, and a decision can depend on the one before.
      - high
      - In trim the buffer gate is cut from EA, an equalize switch shorts EA to DIO for the first clock of each bit, the tail is 4 uA, and each bit takes two clocks. The latch is a StrongARM that resets on every clock and holds its decision in an SR latch. The first cut's latch had a stable "done" state that needed no decision, so it once kept the equalize-phase result with 118 mV at its input (doc/failures/latch-decision.md).
-     - Bench ``trim`` (search, then a 32-code DC sweep, 10 mismatch samples): row ``trim_code_error`` (at most 1 code) in the sign-off run. The known-offset run (``make dr4``) enters an offset through two bench copies of a DAC unit (0.42/20 per unit, W stepped with the offset, gate on DIO) sinking from EA and DIO, in quarter-LSB steps, drawn core, no mismatch. At fast, -2 to +2 LSB: the search ends one code above the best of the 32-code sweep at every step run. At slow, -8 to -2.25 LSB: one to three codes above the best (two at most steps), so the search misses one code there. Listed on signoff/pending.
+     - Bench ``trim`` (search, then a 32-code DC sweep, 10 mismatch samples): row ``trim_code_error`` (at most 1 code) in the sign-off run. The known-offset run (``make dr4``) enters an offset through two bench copies of a DAC unit (0.42/20 per unit, W stepped with the offset, gate on DIO) sinking from EA and DIO, in quarter-LSB steps, drawn core, no mismatch. At fast, -2 to +2 LSB (17 steps): the search ends at the best code or one above it at every step. At slow, 0, 1, 2, 4, 6 and 8 LSB: within one code at every step. At slow, -8 to -2.25 LSB (24 steps): one to three codes above the best (one at 5 steps, two at 16 and three at 3), so the search misses by one or two codes there. The shift grows where the search sits at high codes, with most DAC units on the EA side, and the offset devices' own load on EA and DIO adds to it. Listed on signoff/pending.
    * - DR4a
      - Why the search so often ends exactly one code below, or above, the best code of the sweep.
      - low
@@ -93,4 +93,75 @@ Crossings
 
 ``make crossings`` runs each block's shortest testbench outside CI at four crossings of the corner ranges, with the drawn core extracted: ss at -40 C with VIN 1.98 V and VAUX 3.6 V (slow_high_supply), ff at 125 C with VIN 1.62 V and VAUX 3.0 V (fast_low_supply), and the two corners with the passives opposite to the transistors (slow_low_passives, fast_high_passives). The configuration is review/review.toml, which copies the limits of the rows that those benches print.
 
-CROSSINGS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - testbench and figure
+     - limit
+     - slow_high_supply
+     - fast_low_supply
+     - slow_low_passives
+     - fast_high_passives
+   * - ``ea`` gain, dB
+     - at least 44
+     - 47.6
+     - **34.5 (missed)**
+     - 47.3
+     - 46.4
+   * - ``dac`` step error, LSB
+     - at most 0.5
+     - 0.06 to 0.11 over the four
+     -
+     -
+     -
+   * - ``buf`` bandwidth, MHz
+     - at least 5
+     - 12.0 to 17.6 over the four
+     -
+     -
+     -
+   * - ``rep`` share, ppm
+     - 500 to 2000
+     - 846 to 1222 over the four
+     -
+     -
+     -
+   * - ``mirror`` share error, %
+     - at most 10
+     - 2.5
+     - 5.4
+     - 2.3
+     - 9.1
+   * - core ``latch`` wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``bias`` start-up, us
+     - at most 50
+     - 2.1 to 2.6 over the four
+     -
+     -
+     -
+   * - ``loadstep`` undershoot, mV
+     - at most 150
+     - 86
+     - 141
+     - 84
+     - 147
+   * - ``stability`` least phase margin, degrees
+     - at least 45
+     - 61.6 to 67.7 over the four
+     -
+     -
+     -
+   * - ``vauxfirst`` return, us
+     - at most 400
+     - 380
+     - 250
+     - 334
+     - 270
+
+The amplifier misses its gain at ff and 125 C with VIN 1.62 V and VAUX 3.0 V. The input pair's n-well sits on VAUX to lift the tail node and the EA ceiling, and at 3.0 V it lifts them less, so at 50 mA the FB-side device leaves saturation. The case is not mended and is listed in signoff/pending (crossing-fast-low-supply). The load step at the fast corner with high passives (147 mV) and the VAUX-first return at slow with high supplies (380 us) meet their limits with little room. The VAUX-first search at slow with high supplies found code 18, two from the nominal sample's 16. That crossing's own best code was not swept, so no error figure is given.
