@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits it describes existed: once before the first cut (the DR findings, with a second reading of that plan as S1 and S2) and once before the core was drawn (R1 to R5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Figures marked "drawn core" come from ``signoff sim signoff/pufferrail.toml`` on this revision with the six core leaves simulated from their extracted layouts. Figures marked "schematic" come from the same benches on the schematic netlists. No figure comes from the model, which is not built yet.
+The plan was reviewed twice before the circuits it describes existed: once before the first cut (the DR findings, with a second reading of that plan as S1 and S2) and once before the core was drawn (R1 to R5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Figures marked "drawn core" come from ``signoff run signoff/pufferrail.toml`` (or ``signoff sim`` where a row says so) on this revision with the six core leaves simulated from their extracted layouts and the rest from the schematic netlists. Figures marked "schematic" come from the same benches on the schematic netlists alone. No figure comes from the model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - The search reads the previous trial, and a decision can depend on the one before.
      - high
      - In trim the buffer gate is cut from EA, an equalize switch shorts EA to DIO for the first clock of each bit, the tail is 4 uA, and each bit takes two clocks. The latch is a StrongARM that resets on every clock and holds its decision in an SR latch. The first cut's latch had a stable "done" state that needed no decision, so it once kept the equalize-phase result with 118 mV at its input (doc/failures/latch-decision.md).
-     - Bench ``trim`` (search, then a 32-code DC sweep, 10 mismatch samples): row ``trim_code_error`` (at most 1 code) in the sign-off run. The known-offset run (``make dr4``) enters an offset through two bench copies of a DAC unit (0.42/20 per unit, W stepped with the offset, gate on DIO) sinking from EA and DIO, in quarter-LSB steps, drawn core, no mismatch. At fast, -2 to +2 LSB (17 steps): the search ends at the best code or one above it at every step. At slow, 0, 1, 2, 4, 6 and 8 LSB: within one code at every step. At slow, -8 to -2.25 LSB (24 steps): one to three codes above the best (one at 5 steps, two at 16 and three at 3), so the search misses by one or two codes there. The shift grows where the search sits at high codes, with most DAC units on the EA side, and the offset devices' own load on EA and DIO adds to it. Listed on signoff/pending.
+     - Bench ``trim`` (search, then a 32-code DC sweep, 10 mismatch samples a corner): row ``trim_code_error`` (at most 1 code), drawn core: 0 to 1 at every corner. The known-offset run (``make dr4``) enters an offset through two bench copies of a DAC unit (0.42/20 per unit, W stepped with the offset, gate on DIO) sinking from EA and DIO, in quarter-LSB steps, drawn core, no mismatch. At fast, -2 to +2 LSB (17 steps): the search ends at the best code or one above it at every step. At slow, 0, 1, 2, 4, 6 and 8 LSB: within one code at every step. At slow, -8 to -2.25 LSB (24 steps): one to three codes above the best (one at 5 steps, two at 16 and three at 3), so the search misses by one or two codes there. The shift grows where the search sits at high codes, with most DAC units on the EA side, and the offset devices' own load on EA and DIO adds to it. Listed on signoff/pending.
    * - DR4a
      - Why the search so often ends exactly one code below, or above, the best code of the sweep.
      - low
@@ -41,17 +41,17 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - Power-up order and supply dips: the search decides on a dead amplifier, VAUX-first start, VIN dips with EN high, VOUT held above a collapsing VIN.
      - high
      - pr_pgood holds the logic in reset, clamps PG, turns the mirror shares off and forces every level shifter and the trim mode until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V. Forcing every shifter removed 45 uA a shifter of crowbar current with VIN absent (doc/failures/shifters-without-vin.md). A GOODB-gated nfet_g5v0d10v5 with about 120 ohm of res_high_po (pr_discharge) discharges VOUT while power is not good.
-     - Bench ``vauxfirst`` (VAUX first, VIN held at 0 V for 300 us, EN tied to VIN), every corner, schematic: VAUX draws 25 to 37 uA with VIN absent, VOUT stays below 1 uV, the search then finds code 16 and VOUT is within 2 % 224 to 284 us after VIN rises. Bench ``latevaux`` covers VIN first with EN tied to VIN. Bench ``dips`` (VIN 1.8 to 0.3 V and to 1.2 V, 20 us low, 1 us and 10 us edges, EN held high, 0 and 10 mA), every corner, schematic: READY falls in every dip, the search runs again and finds the same code, and VOUT returns within 2 % in 136 to 382 us. VOUT stands at most 0.24 V above VIN at typical and slow but 0.33 V at fast with 1 us edges and no load, because pr_pgood sees the fall about 0.4 us late (doc/failures/dip-pwell-fast.md). Row ``dips_pwell`` is on signoff/pending.
+     - Bench ``vauxfirst`` (VAUX first, VIN held at 0 V for 300 us, EN tied to VIN), every corner, drawn core: VAUX draws 18 to 37 uA with VIN absent, VOUT stays below 1 uV, the search then finds a code within one of 16 and VOUT is within 2 % 241 to 360 us after VIN rises. Bench ``latevaux`` covers VIN first with EN tied to VIN. Bench ``dips`` (VIN 1.8 to 0.3 V and to 1.2 V, 20 us low, 1 us and 10 us edges, EN held high, 0 and 10 mA), every corner, drawn core: READY falls in every dip, the search runs again and finds the same code, and VOUT returns within 2 % in 136 to 362 us. VOUT stands at most 0.23 V above VIN at typical and 0.18 V at slow but 0.32 V at fast with 1 us edges and no load, because pr_pgood sees the fall about 0.4 us late (doc/failures/dip-pwell-fast.md). Row ``dips_pwell`` is on signoff/pending.
    * - DR6
      - The trim holds only at its own temperature, because the DAC's correction scales with absolute temperature.
      - medium
      - Amplifier devices of 600 um2, DAC range of about +/-5 mV at slow.
-     - Bench ``crosstemp`` runs the search at the corner's own temperature, holds the code, changes the temperature inside the run and reads VOUT at 0, 1, 10, 25 and 50 mA (slow runs at 125 C, fast at -40 C, typical at 125 C). Schematic, nominal sample: 0.67 % worst at slow, 0.18 % at fast. Row ``crosstemp_accuracy`` (2 %, 5 samples a corner) in the sign-off run. A plain run of the slow deck at 125 C with the same code held gave the same VOUT within 1 uV at all five loads, so the temperature change inside a run gives the plain operating point.
+     - Bench ``crosstemp`` runs the search at the corner's own temperature, holds the code, changes the temperature inside the run and reads VOUT at 0, 1, 10, 25 and 50 mA (slow runs at 125 C, fast at -40 C, typical at 125 C). Row ``crosstemp_accuracy`` (2 %, 5 samples a corner), drawn core: 0.51 % worst at typical, 0.69 % at slow and 0.23 % at fast. A plain run of the slow deck at 125 C with the same code held gave the same VOUT within 1 uV at all five loads, so the temperature change inside a run gives the plain operating point.
    * - DR7
      - Release overshoot: the tail share and a stale Cc drive VOUT past 1.2 V when the loop is released.
      - medium
      - Cc and the follower gate are held at VSS during the trim, so EA restarts from zero (doc/failures/release-overshoot.md).
-     - Bench ``powerup`` at every corner. Row ``release_peak`` (at most 1.26 V): 1.234 V typical, 1.224 V slow and 1.246 V fast on the schematic before the drawn core was keyed in; the sign-off run gives the drawn-core figures.
+     - Bench ``powerup`` at every corner. Row ``release_peak`` (at most 1.26 V), drawn core: 1.231 V typical, 1.223 V slow and 1.243 V fast. At slow and no load the larger Cc slows the rise after release, so VOUT is still 1.22 V when the load staircase starts at 450 us, and the start-up (369 us) and the DC error at no load (1.87 %) have little room left.
    * - S1
      - At release VOUT runs far above 1.2 V at every power-up, and no row sees it.
      - high
@@ -61,12 +61,12 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - PGOOD does not check VAUX, so with EN tied to VIN and a slow, late VAUX ramp the search runs on a dead amplifier and keeps a wrong code.
      - high
      - pr_pgood also requires VAUX above a threshold with hysteresis (rising 2.70 V at typical).
-     - Bench ``latevaux``, every corner. Row ``late_vaux_code`` (at most 1 LSB from code 16) in the sign-off run.
+     - Bench ``latevaux``, every corner. Row ``late_vaux_code`` (at most 1 LSB from code 16), drawn core: code 16 at every corner.
    * - R1
      - With pr_ea drawn, the headroom bench read device internals that extraction renumbers, so amp_headroom would go void; the follower's n-well adds about 0.15 pF to PG against thin undershoot margin.
      - high
      - Headroom comes from nets only (DR1). The undershoot margin was won on the schematic first: the array is halved to 1.5 mm and the buffer share is seven units (doc/failures/local-loop.md), so the PG node is 2.5 to 3.6 pF with the drawn buffer against 4.4 to 5.5 pF before.
-     - Rows ``amp_headroom`` and ``undershoot`` at every corner with the layout keys in place. Undershoot, drawn core: 106 mV typical, 102 mV slow, 138 mV fast (limit 150 mV). The local loop (row ``adaptive_loop``, -6 dB): -7.32 dB typical, -6.76 dB slow, -7.89 dB fast. Both meet their limits but miss the -7 dB and 135 mV that would leave room for more layout.
+     - Rows ``amp_headroom`` and ``undershoot`` at every corner with the layout keys in place. Undershoot, drawn core: 106 mV typical, 102 mV slow, 138 mV fast (limit 150 mV), against 103, 95 and 135 mV on the schematic. The local loop (row ``adaptive_loop``, -6 dB): -7.32 dB typical, -6.76 dB slow, -7.89 dB fast. Both meet their limits but miss the -7 dB and 135 mV that would leave room for more layout.
    * - R2
      - model_agreement cannot fail while the transistors' DC error is only a few millivolts.
      - high

@@ -40,7 +40,7 @@ def powerup(run, out):
     axes.plot(time * 1e6, vout, label="VOUT")
     axes.plot(time * 1e6, ready / ready.max() * 0.5, label="READY (scaled)")
     axes.plot(time * 1e6, load * 10, label="load (10 V/A)")
-    finish(plot, axes, ("time (us)", "V", "Power-up with trim and load staircase, tt, schematic"), out / "powerup_tt.png", "lower right")
+    finish(plot, axes, ("time (us)", "V", "Power-up with trim and load staircase, tt, drawn core"), out / "powerup_tt.png", "lower right")
 
 
 def phase_margin(run, out):
@@ -51,7 +51,7 @@ def phase_margin(run, out):
         margins = np.array([row[1] for row in rows])
         axes.semilogx(np.maximum(loads, 10e-6) * 1e3, margins, marker="o", label=corner)
     axes.axhline(45, color="k", linewidth=0.8)
-    finish(plot, axes, ("load (mA); no load drawn at 0.01 mA", "phase margin (deg)", "Main-loop phase margin over load, schematic"),
+    finish(plot, axes, ("load (mA); no load drawn at 0.01 mA", "phase margin (deg)", "Main-loop phase margin over load, drawn core"),
            out / "phase_margin.png")
 
 
@@ -61,7 +61,7 @@ def loadstep(run, out):
         table = measure.read_columns(run / "loadstep" / corner / "loadstep.txt", 3)
         inside = (table[:, 0] > 38e-6) & (table[:, 0] < 46e-6)
         axes.plot(table[inside, 0] * 1e6, table[inside, 1], label=corner)
-    finish(plot, axes, ("time (us); 0.5 to 50 mA in 1 us from 40 us", "VOUT (V)", "Load step, schematic"), out / "loadstep.png")
+    finish(plot, axes, ("time (us); 0.5 to 50 mA in 1 us from 40 us", "VOUT (V)", "Load step, drawn core"), out / "loadstep.png")
 
 
 def main():

@@ -8,7 +8,7 @@ Every unit's gate sits on DIO, so the group raised the DIO node from about 1.3 p
 
 ## Fix
 
-Cc grew from 3 pF to 4.4 pF (cap_mim_m3_1, 56 x 39 um). The crossover at no load moves from 10.5 to 7 kHz at fast, away from both the DIO pole and the 17 kHz output pole. The least phase margin is then 59 degrees at fast on the schematic. Start-up at slow slows from 264 to 336 us, inside the 400 us limit.
+Cc grew from 3 pF to 4.4 pF (cap_mim_m3_1, 56 x 39 um). The crossover at no load moves from 10.5 to 7 kHz at fast, away from both the DIO pole and the 17 kHz output pole. The least phase margin is then 59 degrees at fast on the schematic. Start-up at slow slows from 264 us to 369 us with the drawn core (sign-off run), inside the 400 us limit but with little room, because the loop slews up from release more slowly.
 
 ## Runs
 

@@ -8,7 +8,7 @@ At no load the tail carries about 20 nA, so each input device runs near 10 nA an
 
 ## Fix
 
-Lengthen MCP and MPK from L = 0.5 um to L = 2 um at the same width. In an operating-point run of the bench at fast with only those two lengths changed, their output conductance falls to 1 pS each and the gain at no load returns to the 47.0 dB of the input device and mirror alone. Each switch still discharges its node (Cc, 3 pF, or the follower gate) within microseconds in trim mode. Both schematics and both layouts now carry L = 2 um. The gain figures after the change are in the README's results table.
+Lengthen MCP and MPK from L = 0.5 um to L = 2 um at the same width. In an operating-point run of the bench at fast with only those two lengths changed, their output conductance falls to 1 pS each and the gain at no load returns to the 47.0 dB of the input device and mirror alone. Each switch still discharges its node (Cc, now 4.4 pF, or the follower gate) within microseconds in trim mode. Both schematics and both layouts now carry L = 2 um. The gain figures after the change are in the README's results table.
 
 ## Runs
 
