@@ -31,7 +31,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - The search reads the previous trial, and a decision can depend on the one before.
      - high
      - In trim the buffer gate is cut from EA, an equalize switch shorts EA to DIO for the first clock of each bit, the tail is 4 uA, and each bit takes two clocks. The latch is a StrongARM that resets on every clock and holds its decision in an SR latch. The first cut's latch had a stable "done" state that needed no decision, so it once kept the equalize-phase result with 118 mV at its input (doc/failures/latch-decision.md).
-     - Bench ``trim`` (search, then a 32-code DC sweep, 10 mismatch samples a corner): row ``trim_code_error`` (at most 1 code), drawn core: 0 to 1 at every corner. The known-offset run enters an offset through two bench copies of a DAC unit (0.42/20 per unit, W stepped with the offset, gate on DIO) sinking from EA and DIO, in quarter-LSB steps, drawn core, no mismatch. ``make dr4`` sweeps -8 to +8 LSB at slow and fast; it ran in part for this revision, with the steps named here. At fast, -2 to +2 LSB (17 steps): the search ends at the best code or one above it at every step. At slow, 0, 1, 2, 4, 6 and 8 LSB: within one code at every step. At slow, -8 to -2.25 LSB (24 steps): one to three codes above the best (one at 5 steps, two at 16 and three at 3), so the search misses by one or two codes there. The shift grows where the search sits at high codes, with most DAC units on the EA side, and the offset devices' own load on EA and DIO adds to it. Listed on signoff/pending.
+     - Bench ``trim`` (search, then a 32-code DC sweep, 10 mismatch samples a corner): row ``trim_code_error`` (at most 1 code), drawn core: 0 to 1 at every corner. The known-offset run enters an offset through two bench copies of a DAC unit (0.42/20 per unit, W stepped with the offset, gate on DIO) sinking from EA and DIO, in quarter-LSB steps, drawn core, no mismatch. ``make dr4`` sweeps -8 to +8 LSB at slow and fast, 65 steps a corner. At fast the search ends within one code of the best at 64 steps and two codes above it at -7.25 LSB. At slow it ends within one code from -2 to +8 LSB, and one to three codes above the best from -8 to -2.25 LSB (two codes at 16 steps and three at 3). The shift grows where the search sits at high codes, with most DAC units on the EA side, and the offset devices' own load on EA and DIO adds to it. Listed on signoff/pending.
    * - DR4a
      - Why the search so often ends exactly one code below, or above, the best code of the sweep.
      - low

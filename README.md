@@ -71,7 +71,7 @@ The drawn core has its own sign-off, `signoff run signoff/pr_core.toml`, which j
 
 The DAC row comes from `signoff sim signoff/pr_core.toml dac --samples 5` on the extracted layout, because the sign-off refuses its deck for want of a VIN supply (on signoff/pending). The drawn leaves pass DRC in KLayout and Magic and match their schematics, and one planted layout fault (tests/faults/rep_body_on_drain.patch) is caught by LVS. Areas are 14612 um2 (pr_ea with Cc), 6291 (pr_dac), 3295 (pr_buf), 152 (pr_rep), 1226 (pr_mirror) and 2406 (pr_latch).
 
-The sign-off's last line is SIGNOFF OPEN: everything that fails is listed in signoff/pending, with its reason. Open now: the model, the logic's bench, reset test and flow, and their two planted faults are not built; VOUT stands 0.32 V above VIN in a fast VIN dip at ff and 125 C (limit 0.3 V); the planted fault with C1 across the lower divider resistor is not caught by any row; the search misses by one or two codes at slow against large negative known offsets (`make dr4`); and the amplifier's gain falls to 34.5 dB at ff and 125 C with VAUX at 3.0 V (`make crossings`). The stretch row at 100 kHz misses at slow.
+The sign-off's last line is SIGNOFF OPEN: everything that fails is listed in signoff/pending, with its reason. Open now: the model, the logic's bench, reset test and flow, and their two planted faults are not built; VOUT stands 0.32 V above VIN in a fast VIN dip at ff and 125 C (limit 0.3 V); the planted fault with C1 across the lower divider resistor is not caught by any row; the search ends two or three codes from the best at slow against known offsets of -8 to -2.25 LSB (`make dr4`); and the amplifier's gain falls to 34.5 dB at ff and 125 C with VAUX at 3.0 V (`make crossings`). The stretch row at 100 kHz misses at slow.
 
 ![Power-up at typical](doc/plots/powerup_tt.png)
 ![Phase margin over load](doc/plots/phase_margin.png)
