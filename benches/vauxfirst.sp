@@ -45,10 +45,10 @@ meas tran t_high_s when v(VOUT)=1.224 fall=last from=300u to=740u
 meas tran vout_end_v avg v(VOUT) from=720u to=740u
 let return_us = 1e6 * (max(t_low_s, t_high_s) - t_vin_s)
 let vout_end_err_pct = 100 * abs(vout_end_v - 1.2) / 1.2
-let ready_after = v(READY)[length(READY) - 1] gt 0.5 * half[0]
+let last = length(READY) - 1
+let ready_after = v(READY)[last] gt half[last]
 
 * read the code that the search left
-let last = length(READY) - 1
 let found = 0
 let weight = 16
 foreach bit xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
