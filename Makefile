@@ -16,7 +16,7 @@ XSCHEM_HOME := $(HOME)/.xschem
 LAYOUTS     := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/pr_*.tcl))
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists cosim layout sim powerup signoff test plots layout-plot dr4 crossings clean
+.PHONY: all netlists cosim layout sim powerup signoff test plots layout-plot dr4 crossings flow clean
 
 all: netlists cosim layout
 
@@ -62,6 +62,10 @@ test: all
 	@cat signoff/pending
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+
+# place and route the trim logic, then time and check the routed block
+flow:
+	bash flow/run.sh
 
 # plot the datasheet curves from the last sign-off run
 plots:

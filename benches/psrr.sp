@@ -19,5 +19,9 @@ meas ac psrr_10k_db find rejection_db at=10k
 meas ac psrr_100k_db find rejection_db at=100k
 meas ac psrr_1meg_db find rejection_db at=1meg
 meas ac psrr_min_db min rejection_db from=100 to=10meg
+
+* keep the curve for the datasheet
+set wr_singlescale
+wrdata psrr.txt rejection_db
 .endc
 .end

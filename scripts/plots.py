@@ -2,6 +2,7 @@
 """Datasheet plots from a sign-off run."""
 
 import argparse
+import json
 import pathlib
 import sys
 
@@ -64,14 +65,50 @@ def loadstep(run, out):
     finish(plot, axes, ("time (us); 0.5 to 50 mA in 1 us from 40 us", "VOUT (V)", "Load step, drawn core"), out / "loadstep.png")
 
 
+def psrr(run, out):
+    plot, axes = figure()
+    for corner in [corner for corner in CORNERS if (run / "psrr" / corner).is_dir()] or CORNERS:
+        table = measure.read_columns(run / "psrr" / corner / "psrr.txt", 2)
+        axes.semilogx(table[:, 0], table[:, 1], label=corner)
+    axes.axhline(40, color="k", linewidth=0.8)
+    finish(plot, axes, ("frequency (Hz)", "rejection from VIN (dB)", "Input rejection at 50 mA, drawn core"), out / "psrr.png",
+           "lower left")
+
+
+def accuracy(run, out):
+    record = json.loads((run / "model" / "tt_sample_1" / "model.json").read_text())
+    plot, axes = figure()
+    bins = np.linspace(0, 2.0, 41)
+    axes.hist(record["trimmed_worst_pct"], bins=bins, alpha=0.7, label="trimmed and run at 27 C")
+    axes.hist(record["crossed_worst_pct"], bins=bins, alpha=0.7, label="trimmed at 27 C, run at 125 C")
+    axes.axvline(2.0, color="k", linewidth=0.8)
+    finish(plot, axes, ("worst |VOUT - 1.2 V| over 0-50 mA (%)", "parts of 2000",
+                        "Trimmed DC accuracy, model at tt, drawn core"), out / "accuracy.png")
+
+
+def noise(run, out):
+    plot, axes = figure()
+    for load in ("0ma", "10ma", "50ma"):
+        table = np.loadtxt(run / "model" / "tt_sample_1" / "noise" / f"noise_spectrum_{load}.csv", delimiter=",", skiprows=1)
+        axes.loglog(table[:, 0], table[:, 1], label=load.replace("ma", " mA"))
+    finish(plot, axes, ("frequency (Hz)", "output noise (nV/rtHz)", "Output noise estimate from .noise, tt, drawn core"),
+           out / "noise.png")
+
+
+STEPS = (powerup, phase_margin, loadstep, psrr, accuracy, noise)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the spec folder of a sign-off run, such as build/signoff/pufferrail/spec")
     parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--only", nargs="+", choices=[step.__name__ for step in STEPS], help="plot these curves alone")
     arguments = parser.parse_args()
     run, out = pathlib.Path(arguments.run), pathlib.Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    for step in (powerup, phase_margin, loadstep):
+    for step in STEPS:
+        if arguments.only and step.__name__ not in arguments.only:
+            continue
         print(f"plotting {step.__name__}")
         step(run, out)
     return 0

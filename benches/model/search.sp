@@ -1,0 +1,79 @@
+PufferRail trim search and held codes
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/pr_reg.spice
+.include @LOGIC@
+.include @ROOT@/benches/supplies.spice
+.param vin_ac=0 vsense=1.2
+.param logic_ohms=1 bench_ohms=1e12 mode=0 code4=1 code3=0 code2=0 code1=0 code0=0
+.param open_ohms=1 closed_ohms=1e12 iload=1m
+
+* drive the sense input from the bench during the search, then from VOUT
+vsense_src vsense_bench 0 {vsense}
+rsense_open vsense_bench VSENSE {open_ohms}
+rsense_closed VOUT VSENSE {closed_ohms}
+xdut VIN VAUX 0 VOUT VSENSE REF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE EQ CMP PGOOD pr_reg
+iload VOUT 0 {iload}
+
+* run the search through the logic, or hold a code from the bench
+.include @ROOT@/benches/trim_pins.spice
+
+.control
+save TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY VIN
+tran 50n 200u
+
+* read the code that the search left
+let last = length(READY) - 1
+let vin_level = v(VIN)
+let half = 0.5 * vin_level[last]
+let found = 0
+let weight = 16
+foreach bit TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+  let level = v($bit)
+  if level[last] > half
+    let found = found + weight
+  end
+  let weight = weight / 2
+end
+let ready_level = READY[last] / vin_level[last]
+set found = "$&found"
+echo "search $found $&ready_level"
+
+* hold each code from the bench with the loop closed
+alterparam logic_ohms = 1e12
+alterparam bench_ohms = 1
+alterparam open_ohms = 1e12
+alterparam closed_ohms = 1
+foreach load @LOADS@
+  alterparam iload = $load
+  foreach code @CODES@ $found
+    let c = $code
+    let b4 = floor(c / 16)
+    let b3 = floor(c / 8) - 2 * floor(c / 16)
+    let b2 = floor(c / 4) - 2 * floor(c / 8)
+    let b1 = floor(c / 2) - 2 * floor(c / 4)
+    let b0 = c - 2 * floor(c / 2)
+    alterparam code4 = $&b4
+    alterparam code3 = $&b3
+    alterparam code2 = $&b2
+    alterparam code1 = $&b1
+    alterparam code0 = $&b0
+    reset
+    op
+    let vout_v = v(VOUT)
+    echo "closed $load $code $&vout_v"
+  end
+end
+
+* run the code found at the other end of the temperature range
+foreach load @LOADS@
+  alterparam iload = $load
+  reset
+  option temp = @OTHER@
+  op
+  let vout_v = v(VOUT)
+  echo "crossed $load $found $&vout_v"
+end
+.endc
+.end

@@ -1,0 +1,4 @@
+# Tie cell padding
+
+# Keep one site free each side of every tie cell.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
