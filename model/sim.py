@@ -33,6 +33,8 @@ class Place:
 def fill(template, tokens):
     """Put the run's paths and lists into a deck template."""
     text = (DECKS / template).read_text()
+    if "@HOLDCODE@" in text:
+        text = text.replace("@HOLDCODE@", (DECKS / "hold_code.spice").read_text())
     for name, value in tokens.items():
         text = text.replace(f"@{name}@", str(value))
     left = re.findall(r"@[A-Z]+@", text)

@@ -17,17 +17,7 @@ fdivider VOUT 0 esense 1
 foreach load @LOADS@
   alterparam iload = $load
   foreach code @CODES@
-    let c = $code
-    let b4 = floor(c / 16)
-    let b3 = floor(c / 8) - 2 * floor(c / 16)
-    let b2 = floor(c / 4) - 2 * floor(c / 8)
-    let b1 = floor(c / 2) - 2 * floor(c / 4)
-    let b0 = c - 2 * floor(c / 2)
-    alterparam code4 = $&b4
-    alterparam code3 = $&b3
-    alterparam code2 = $&b2
-    alterparam code1 = $&b1
-    alterparam code0 = $&b0
+    @HOLDCODE@
 
     * balance, then 50 mV of EA - DIO for the gain
     alterparam step = 0
