@@ -25,7 +25,7 @@ The follower's output pole moves by more than three decades across load. PufferR
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pufferrail.toml` on this revision, with the six core leaves (pr_ea with Cc, pr_dac, pr_buf, pr_rep, pr_mirror and pr_latch) simulated from their extracted layouts and the rest from the schematic netlists. The wiring between the leaves is not drawn, so spice/pr_core.spice keeps estimated loads for it. The schematic column comes from `signoff sim signoff/pufferrail.toml BENCH --schematic --samples 0` on the same revision, at the corner named, without mismatch. The model is not built. Slow is ss, VIN 1.62 V, VAUX 3.0 V, -40 C with high passives; fast is ff, VIN 1.98 V, VAUX 3.6 V, 125 C with low passives. Five mismatch samples run at each corner for DC accuracy and the trim across temperature, ten at each corner for the trim code, and ten at typical for the offsets.
+Every figure below comes from `signoff run signoff/pufferrail.toml` in the CI run of revision e8fe2ea, whose circuits this revision keeps unchanged, with the six core leaves (pr_ea with Cc, pr_dac, pr_buf, pr_rep, pr_mirror and pr_latch) simulated from their extracted layouts and the rest from the schematic netlists. The wiring between the leaves is not drawn, so spice/pr_core.spice keeps estimated loads for it. The schematic column comes from `signoff sim signoff/pufferrail.toml BENCH --schematic --samples 0` on the same revision, at the corner named, without mismatch. The model's figures are in doc/datasheet.md, from `signoff sim` runs of bench model. Slow is ss, VIN 1.62 V, VAUX 3.0 V, -40 C with high passives; fast is ff, VIN 1.98 V, VAUX 3.6 V, 125 C with low passives. Five mismatch samples run at each corner for DC accuracy and the trim across temperature, ten at each corner for the trim code, and ten at typical for the offsets.
 
 | row | limit | tt | slow | fast | tt, schematic | slow, schematic | fast, schematic |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The drawn core has its own sign-off, `signoff run signoff/pr_core.toml`, which j
 
 The DAC row comes from `signoff sim signoff/pr_core.toml dac --samples 5` on the extracted layout, because the sign-off refuses its deck for want of a VIN supply (on signoff/pending). The drawn leaves pass DRC in KLayout and Magic and match their schematics, and one planted layout fault (tests/faults/rep_body_on_drain.patch) is caught by LVS. Areas are 14612 um2 (pr_ea with Cc), 6291 (pr_dac), 3295 (pr_buf), 152 (pr_rep), 1226 (pr_mirror) and 2406 (pr_latch).
 
-The sign-off's last line is SIGNOFF OPEN: everything that fails is listed in signoff/pending, with its reason. Open now: the model, the logic's bench, reset test and flow, and their two planted faults are not built; VOUT stands 0.32 V above VIN in a fast VIN dip at ff and 125 C (limit 0.3 V); the planted fault with C1 across the lower divider resistor is not caught by any row; the search ends two or three codes from the best at slow against known offsets of -8 to -2.25 LSB (`make dr4`); and the amplifier's gain falls to 34.5 dB at ff and 125 C with VAUX at 3.0 V (`make crossings`). The stretch row at 100 kHz misses at slow.
+The sign-off's last line is SIGNOFF OPEN: everything that fails is listed in signoff/pending, with its reason. The model (bench model), the trim logic's testbench and Icarus reset test (bench logic) and the OpenROAD flow (bench flow, `make flow`) are built, with a planted fault each for the model (tests/faults/dac_bit3_lines_swapped.patch) and the logic (tests/faults/sar_one_bit_short.patch); the whole sign-off has not yet been run with them. Open now: VOUT stands 0.32 V above VIN in a fast VIN dip at ff and 125 C (limit 0.3 V); the planted fault with C1 across the lower divider resistor is not caught by any row; the search ends two or three codes from the best at slow against known offsets of -8 to -2.25 LSB (`make dr4`); and the amplifier's gain falls to 34.5 dB at ff and 125 C with VAUX at 3.0 V (`make crossings`). The stretch row at 100 kHz misses at slow.
 
 ![Power-up at typical](doc/plots/powerup_tt.png)
 ![Phase margin over load](doc/plots/phase_margin.png)
