@@ -104,16 +104,35 @@ def part_values(place, name, temperature, own, trimmed):
 def trim_crossing(place, name, temperature, own, near):
     """The code at which the part's answer in trim mode changes sign, simulated a few codes round near."""
     centre = min(max(round(near), TRIM_REACH), 31 - TRIM_REACH)
+    codes = range(centre - TRIM_REACH, centre + TRIM_REACH + 1)
     tokens = {"NOMINAL": "", "TEMP": temperature_line(own, temperature)}
-    found = run(place, "trimmode.sp", f"{name}_trim", {
-        **tokens, "CODES": listed(range(centre - TRIM_REACH, centre + TRIM_REACH + 1))}, [temperature])
-    try:
-        return crossing(table(found, "trim", 2), f"{name}_trim")
-    except SimulationError as missed:
-        # Run every code when the crossing lies outside the window, as it can for a DAC that is not monotonic.
-        print(f"{missed}; running every code", flush=True)
-    found = run(place, "trimmode.sp", f"{name}_trim_all", {**tokens, "CODES": listed(range(32))}, [temperature])
-    return crossing(table(found, "trim", 2), f"{name}_trim_all")
+    found = []
+    for step in range(32):
+        found += table(run(place, "trimmode.sp", f"{name}_trim{step or ''}", {**tokens, "CODES": listed(codes)},
+                           [temperature]), "trim", 2)
+        try:
+            return crossing(found, f"{name}_trim")
+        except SimulationError as missed:
+            codes = next_window(found)
+            if not codes:
+                raise
+            # The crossing lies outside the codes run so far, as it can for a DAC that is not monotonic.
+            print(f"{missed}; running codes {codes[0]} to {codes[-1]}", flush=True)
+    raise SimulationError(f"{name}_trim: no crossing after every code")
+
+
+def next_window(found):
+    """The next codes to run when those found hold no crossing: a window on the side where the answer
+    keeps its sign, since it falls as the code rises; or else every code not yet run."""
+    run_so_far = sorted({int(code) for code, _ in found})
+    if len(run_so_far) == 32:
+        return []
+    width = 2 * TRIM_REACH + 1
+    if all(split > 0 for _, split in found) and run_so_far[-1] < 31:
+        return list(range(run_so_far[-1] + 1, min(run_so_far[-1] + width, 31) + 1))
+    if all(split <= 0 for _, split in found) and run_so_far[0] > 0:
+        return list(range(max(run_so_far[0] - width, 0), run_so_far[0]))
+    return [code for code in range(32) if code not in run_so_far]
 
 
 def logic_deck(place):

@@ -113,6 +113,18 @@ def test_crossing_missing_fails():
         bench.crossing([[0, 0.5], [2, 0.3]], "case")
 
 
+def test_next_window_follows_the_sign():
+    print("a window that stays positive moves up, one that stays negative moves down")
+    assert bench.next_window([[code, 0.2] for code in range(13, 20)]) == list(range(20, 27))
+    assert bench.next_window([[code, -0.2] for code in range(13, 20)]) == list(range(6, 13))
+    assert bench.next_window([[code, 0.2] for code in range(27, 32)]) == list(range(27))
+    assert bench.next_window([[code, -0.2] for code in range(0, 7)]) == list(range(7, 32))
+
+
+def test_next_window_ends_after_every_code():
+    assert bench.next_window([[code, 0.2] for code in range(32)]) == []
+
+
 def test_other_temperature():
     assert bench.other_temperature(27) == 125
     assert bench.other_temperature(-40) == 125
