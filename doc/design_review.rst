@@ -41,7 +41,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - Power-up order and supply dips: the search decides on a dead amplifier, VAUX-first start, VIN dips with EN high, VOUT held above a collapsing VIN.
      - high
      - pr_pgood holds the logic in reset, clamps PG, turns the mirror shares off and forces every level shifter and the trim mode until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V. Forcing every shifter removed 45 uA a shifter of crowbar current with VIN absent (doc/failures/shifters-without-vin.md). A GOODB-gated nfet_g5v0d10v5 with about 120 ohm of res_high_po (pr_discharge) discharges VOUT while power is not good.
-     - Bench ``vauxfirst`` (VAUX first, VIN held at 0 V for 300 us, EN tied to VIN), every corner, drawn core: VAUX draws 18 to 37 uA with VIN absent, VOUT stays below 1 uV, the search then finds a code within one of 16 and VOUT is within 2 % 241 to 360 us after VIN rises. Bench ``latevaux`` covers VIN first with EN tied to VIN. Bench ``dips`` (VIN 1.8 to 0.3 V and to 1.2 V, 20 us low, 1 us and 10 us edges, EN held high, 0 and 10 mA), every corner, drawn core: READY falls in every dip, the search runs again and finds the same code, and VOUT returns within 2 % in 136 to 362 us. VOUT stands at most 0.23 V above VIN at typical and 0.18 V at slow but 0.32 V at fast with 1 us edges and no load, because pr_pgood sees the fall about 0.4 us late (doc/failures/dip-pwell-fast.md). Row ``dips_pwell`` is on signoff/pending.
+     - Bench ``vauxfirst`` (VAUX first, VIN held at 0 V for 300 us, EN tied to VIN), every corner, drawn core: VAUX draws 18 to 37 uA with VIN absent, VOUT stays below 1 uV, the search then finds a code within one of 16 and VOUT is within 2 % 241 to 360 us after VIN rises. Bench ``latevaux`` covers VIN first with EN tied to VIN. Bench ``dips`` (VIN 1.8 to 0.3 V and to 1.2 V, 20 us low, 1 us and 10 us edges, EN held high, 0 and 10 mA), every corner, drawn core: READY falls in every dip, the search runs again and finds the same code, and VOUT returns within 2 % in 136 to 362 us. With the first pr_pgood, VOUT stood 0.32 V above VIN at fast with 1 us edges and no load, because GOODB rose 0.27 us after the VIN comparator tripped. The inverter after the comparator (M16) is now 0.42/1, so it trips near mid-rail (doc/failures/dip-pwell-fast.md). ``signoff sim signoff/pufferrail.toml dips --corner fast`` then gives 0.240 V (limit 0.3 V) for row ``dips_pwell``.
    * - DR6
      - The trim holds only at its own temperature, because the DAC's correction scales with absolute temperature.
      - medium
@@ -86,7 +86,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - A VIN dip at no load leaves VOUT near 1.1 V against 0.3 V of VIN, forward-biasing the isolated p-well.
      - high
      - pr_discharge, as DR5.
-     - Bench ``dips`` at 0 and 10 mA with 1 us and 10 us edges, as DR5. Worst VOUT - VIN: 0.33 V at fast, no load, 1 us edges; 0.24 V or less elsewhere.
+     - Bench ``dips`` at 0 and 10 mA with 1 us and 10 us edges, as DR5. Worst VOUT - VIN: 0.240 V at fast, no load, 1 us edges, with the faster VIN inverter. Before that it was 0.33 V.
 
 Crossings
 ---------

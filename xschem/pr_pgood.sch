@@ -175,7 +175,8 @@ C {devices/lab_pin.sym} 1680 -800 0 0 {name=l105 lab=vaux_sense}
 C {devices/lab_pin.sym} 1720 -770 0 0 {name=l106 lab=vaux_ok}
 C {devices/lab_pin.sym} 1720 -800 0 0 {name=l107 lab=VAUX}
 T {M11-M22: small 5 V inverters} 1660 -860 0 0 0.2 0.2 {}
-T {M12, M16 at 0.42/8: the sense nodes only come down to I x 1.1M, about 0.4 V} 1660 -640 0 0 0.2 0.2 {}
+T {M12 at 0.42/8, M16 at 0.42/1: the sense nodes only come down to I x 1.1M, about 0.4 V.
+M16 is still off there, and trips vin_ok near mid-rail, so a VIN dip reaches the discharge 70 ns sooner} 1660 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -700 0 0 {name=M12 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -730 0 0 {name=l108 lab=vaux_ok}
 C {devices/lab_pin.sym} 1680 -700 0 0 {name=l109 lab=vaux_sense}
@@ -196,7 +197,7 @@ C {devices/lab_pin.sym} 2120 -830 0 0 {name=l120 lab=VAUX}
 C {devices/lab_pin.sym} 2080 -800 0 0 {name=l121 lab=vin_sense}
 C {devices/lab_pin.sym} 2120 -770 0 0 {name=l122 lab=vin_ok}
 C {devices/lab_pin.sym} 2120 -800 0 0 {name=l123 lab=VAUX}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -700 0 0 {name=M16 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -700 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -730 0 0 {name=l124 lab=vin_ok}
 C {devices/lab_pin.sym} 2080 -700 0 0 {name=l125 lab=vin_sense}
 C {devices/lab_pin.sym} 2120 -670 0 0 {name=l126 lab=VSS}
