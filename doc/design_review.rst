@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits it describes existed: once before the first cut (the DR findings, with a second reading of that plan as S1 and S2) and once before the core was drawn (R1 to R5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Figures marked "drawn core" come from ``signoff run signoff/pufferrail.toml`` (or ``signoff sim`` where a row says so) on this revision with the six core leaves simulated from their extracted layouts and the rest from the schematic netlists. Figures marked "schematic" come from the same benches on the schematic netlists alone. No figure comes from the model, which is not built yet.
+The plan was reviewed twice before the circuits it describes existed: once before the first cut (the DR findings, with a second reading of that plan as S1 and S2) and once before the core was drawn (R1 to R5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Figures marked "drawn core" come from ``signoff run signoff/pufferrail.toml`` (or ``signoff sim`` where a row says so) on this revision with the six core leaves simulated from their extracted layouts and the rest from the schematic netlists. Figures marked "schematic" come from the same benches on the schematic netlists alone. Figures marked "model" come from ``signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5`` on this revision (run C of doc/datasheet.md).
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - model_agreement cannot fail while the transistors' DC error is only a few millivolts.
      - high
      - The locked row now compares the model and the transistors with the code held at 0, 16 and 31 and at the code found, 5 samples.
-     - Built with the model, not yet. On signoff/pending.
+     - Bench ``model``, row ``model_agreement`` at tt on 5 samples (limit 3 mV), model: 0.08 to 0.38 mV. The same comparison at slow gives 0.09 to 0.47 mV and at fast 0.08 to 0.19 mV. The planted fault tests/faults/dac_bit3_lines_swapped.patch, which swaps the two lines of DAC bit 3, moves the figure to 11.5 to 11.8 mV over the five samples at tt (the same bench on a patched copy) and is caught by the row.
    * - R3
      - dac_dnl is vacuous without mismatch; with a unit sigma of about 6 %, about one sample in eight misses 0.5 LSB.
      - medium

@@ -19,3 +19,8 @@ vclk   CLK 0 0
 ccmp   CMP 0 5f
 
 .nodeset v(VOUT)=1.2 v(xdut.fb)=0.6
+
+* solve each held-code point tightly
+* At the default tolerance Newton can stop up to a millivolt short of the point, and with 100
+* iterations some points fall through gmin stepping to a transient op, which the model refuses.
+.option reltol=1e-6 vntol=1e-9 itl1=5000

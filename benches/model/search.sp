@@ -41,6 +41,8 @@ set found = "$&found"
 echo "search $found $&ready_level"
 
 * hold each code from the bench with the loop closed
+* The transient keeps the default tolerance. Each held point is solved tightly after its reset,
+* as in benches/model/regulator.spice, because reset restores the deck's own options.
 alterparam logic_ohms = 1e12
 alterparam bench_ohms = 1
 alterparam open_ohms = 1e12
@@ -50,6 +52,7 @@ foreach load @LOADS@
   foreach code @CODES@ $found
     @HOLDCODE@
     reset
+    option reltol=1e-6 vntol=1e-9 itl1=5000
     op
     let vout_v = v(VOUT)
     echo "closed $load $code $&vout_v"
@@ -60,6 +63,7 @@ end
 foreach load @LOADS@
   alterparam iload = $load
   reset
+  option reltol=1e-6 vntol=1e-9 itl1=5000
   option temp = @OTHER@
   op
   let vout_v = v(VOUT)

@@ -1,42 +1,260 @@
 # PufferRail datasheet
 
-PufferRail is a SKY130 NMOS-follower linear regulator for a 1.2 V core domain. It delivers 0 to 50 mA from VIN (1.62 to 1.98 V) into 2 nF of on-die decoupling, with its control circuits on VAUX (3.0 to 3.6 V). A power-up search trims the amplifier offset, and load-tracking adaptive bias keeps the loop stable from no load to full load.
+PufferRail is a SKY130 linear regulator for a 1.2 V processor-core domain. An NMOS source follower delivers 0 to 50 mA from VIN (1.62 to 1.98 V) into the core's 2 nF of on-die decoupling, with no external capacitor. The amplifier, gate buffer, bias, power-good and trim circuits run from an auxiliary rail, VAUX (3.0 to 3.6 V), so the pass gate can rise above VIN. After power-up a 5-bit search trims the amplifier's offset, and the output stays within ±2 % from no load to full load and from -40 to 125 C.
+
+A follower's output pole moves by more than three decades across load. PufferRail keeps its loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns 0.1 % of the load current to the amplifier tail (clamped near 3 uA at light load) and 0.7 % to the gate buffer. Crossover and the gate pole then follow the output pole at every load, while the regulator draws 31 uA at no load.
+
+## Block diagram
+
+```
+                    VIN (1.62-1.98 V)
+                     | drain
+ REF --->+--------+  EA  +--------+  PG  +-------------+
+         | pr_ea  |----->| pr_buf |----->| pr_pass 1.5mm|--+--> VOUT --+-- 0.2 ohm + 2 nF
+ FB ---->| pr_dac |      | PMOS SF|      | pr_rep 1.5um|  |           +-- core current
+         +--------+      +--------+      +-------------+  |
+           ^   ^ tail       ^ pull-up        | replica    |
+           |   +------------+----- pr_mirror <+ drain      |
+           |                                               |
+           +---- FB <-------------- pr_div (R1 = R2, C1) <-+ VSENSE
+  EA, DIO |
+          v
+     pr_latch --CMP--> trim_sar.sv --TRIM[4:0], TRIM_MODE, EQ--> pr_ls --> amplifier, DAC, buffer
+  pr_bias (beta multiplier) and pr_pgood (bias, VIN and VAUX good) on VAUX
+```
+
+| block | contents |
+|---|---|
+| pr_ea | PMOS-input five-transistor amplifier in g5v0d10v5, with a 4.4 pF cap_mim_m3_1 compensation capacitor on EA |
+| pr_dac | 5-bit binary current DAC on the amplifier's diode side, which trims its offset in steps of about 0.34 mV |
+| pr_buf | PMOS source follower that drives the pass gate from VAUX |
+| pr_pass, pr_rep | g5v0d10v5 NMOS pass array (1.5 mm) and its 1.5 um replica, in an isolated p-well with body tied to source |
+| pr_mirror | PMOS mirror that returns the replica's current to the amplifier tail and the buffer |
+| pr_div | res_high_po divider by two, 10 uA, with a feedforward capacitor across the upper resistor |
+| pr_latch | g5v0d10v5 StrongARM latch that compares EA with the amplifier's diode node during the trim |
+| trim_sar | SystemVerilog successive-approximation search, from VIN |
+| pr_ls | level shifters from VIN to VAUX for the trim code and mode |
+| pr_bias, pr_pgood, pr_discharge | self-biased reference, power-good detector and the VOUT discharge path |
 
 ## Ports
 
-| port | direction | description |
-|---|---|---|
-| VIN | supply | pass-array drain, 1.62 to 1.98 V |
-| VAUX | supply | amplifier, buffer, bias and trim, 3.0 to 3.6 V |
-| VSS | supply | ground |
-| VOUT | output | 1.2 V, 0 to 50 mA |
-| REF | input | 0.6 V reference |
-| CLK | input | trim clock, 100 kHz, VIN levels |
-| EN | input | starts the search when power is good |
-| READY | output | high once the search has ended and the loop is closed |
+| port | direction | range | description |
+|---|---|---|---|
+| VIN | power | 1.62-1.98 V | pass drain and the logic's supply |
+| VAUX | power | 3.0-3.6 V | amplifier, buffer, mirror, bias, power-good, latch and level shifters |
+| VSS | ground | 0 V | single ground |
+| VOUT | output | 1.2 V, 0-50 mA | pass and replica sources, divider top |
+| REF | input | 0.6 V | reference, loaded only by gates and switches |
+| CLK | input | VIN levels, 100 kHz | latch and search clock |
+| EN | input | VIN levels | low holds the logic in reset with the pass gate clamped; may be tied to VIN |
+| READY | output | VIN levels | asserted once the trim is done and the loop is closed |
 
-## Results
+The cell without its logic, `pr_reg`, adds VSENSE (the divider top, which the top cell ties to VOUT), TRIM4 to TRIM0, TRIM_MODE, EQ (equalise, from the logic), CMP (the latch's decision) and PGOOD. You can use it to hold a trim code of your own or to break the loop at VSENSE.
 
-The regulator rows at every corner are in the README, from the sign-off run of the previous revision (the circuits are unchanged). The model rows below come from `signoff sim signoff/pufferrail.toml model --corner slow,fast --samples 5` and `--corner tt --samples 2` on this revision, with the six core leaves from their extracted layouts.
+## Operating conditions
+
+| condition | range |
+|---|---|
+| VIN | 1.62 to 1.98 V, arriving through 1 nH and 0.1 ohm |
+| VAUX | 3.0 to 3.6 V |
+| junction temperature | -40 to 125 C |
+| load current | 0 to 50 mA; load steps start from 0.5 mA |
+| output capacitance | 2 nF of cap_mim_m3_1 on die, with 0.2 ohm of grid resistance; no external capacitor |
+| REF | 0.6 V from a low-impedance source |
+| CLK | 100 kHz, VIN levels |
+
+The corners used below are typical (tt, VIN 1.8 V, VAUX 3.3 V, 27 C), slow (ss, VIN 1.62 V, VAUX 3.0 V, -40 C, high passives) and fast (ff, VIN 1.98 V, VAUX 3.6 V, 125 C, low passives).
+
+## Power-up and supply order
+
+pr_pgood holds the logic in reset, clamps the pass gate, turns the mirror shares off, forces every level shifter (the trim mode with them) and discharges VOUT through pr_discharge until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V (2.58 V falling). After reset the search waits two clocks, then takes two clocks a bit, MSB first. In the first clock of each bit the trial code is set and EA is shorted to the diode node; in the second the short opens, the latch fires on the falling clock edge and the logic samples CMP on the next rising edge. After the fifth bit the logic releases the loop and asserts READY, 12 clocks (120 us at 100 kHz) after reset ends. The compensation capacitor and the buffer gate are held at VSS during the trim, so VOUT rises under the loop at release.
+
+You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws less than 37 uA and VOUT stays at VIN. A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code.
+
+Note the following when you load the regulator:
+
+- A step from no load to 1 mA with a 1 us edge dips VOUT by about 0.2 V. At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
+- A load release from 50 to 0.5 mA overshoots by 150 to 175 mV, because only the divider and the load discharge VOUT. A current-sink path for load release is not built.
+- There is no over-current limit.
+
+## Electrical characteristics
+
+Every figure below names its run (see Runs). Figures on the extracted core come from run A, with the six core leaves (pr_ea with its capacitor, pr_dac, pr_buf, pr_rep, pr_mirror and pr_latch) simulated from their extracted layouts and the rest from the schematic netlists. The wiring between the leaves is not drawn, so spice/pr_core.spice keeps estimated loads for it. Schematic figures come from run B, without mismatch, so the rows that need mismatch samples are empty there. Model figures come from run C. The agreement at tt is also a row of run A, which runs the same bench on the same samples.
+
+| row | limit | tt, extracted (A) | slow, extracted (A) | fast, extracted (A) | tt, schematic (B) | slow, schematic (B) | fast, schematic (B) | model, tt / slow / fast (C) |
+|---|---|---|---|---|---|---|---|---|
+| DC output error after trim, 0-50 mA, 5 samples | at most 2 % | 0.44 % | 1.87 % | 0.56 % |  |  |  | 0.54 / 0.46 / 0.64 % (C) |
+| least phase margin, 14 loads from 0 to 50 mA | at least 45 deg | 64.6 | 68.1 | 60.9 | 63.5 | 67.5 | 59.3 |  |
+| undershoot, 0.5 to 50 mA in 1 us | at most 150 mV | 106 | 102 | 138 | 103 | 95 | 135 |  |
+| quiescent current, no load | at most 50 uA, tt | 31.1 | (23.7) | (43.0) | 31.0 | (23.2) | (43.0) |  |
+| quiescent current, 50 mA | at most 1000 uA, tt | 373 | (291) | (425) | 370 | (288) | (421) |  |
+| rejection from VIN at 10 kHz, 50 mA | at least 40 dB | 52.9 | 45.7 | 55.5 | 53.6 | 46.3 | 56.2 |  |
+| enable to VOUT within 2 %, search included | at most 400 us | 311 | 369 | 241 | 287 | 344 | 225 |  |
+| VOUT at 10 mA after power-up (function) | 1.176-1.224 V | 1.1971 | 1.1983 | 1.1964 | 1.1978 | 1.1983 | 1.1964 |  |
+| local loop gain through the replica | at most -6 dB | -7.3 | -6.8 | -7.9 | -7.3 | -6.6 | -7.8 |  |
+| bias start-up, slow and fast VAUX ramps | at most 50 us | 2.4 | 3.3 | 1.7 | 2.3 | 3.2 | 1.7 |  |
+| worst model - transistors on DC output, codes 0, 16, 31 and found, 0-50 mA, 5 samples | at most 3 mV, tt | 0.08-0.38 (A) | 0.09-0.47 (C) | 0.08-0.19 (C) |  |  |  |  |
+| trim logic testbench failures | 0 | 0 (no corners) |  |  |  |  |  |  |
+| trim logic outputs unknown after reset, Icarus | 0 | 0 (no corners) |  |  |  |  |  |  |
+| routed trim logic, worst setup and hold slack, 5 % derate | at least 0 ns | 0.107 (timed at slow and fast) |  |  |  |  |  |  |
+| routed trim logic, DRC, antenna and unrouted nets | 0 | 0 |  |  |  |  |  |  |
+| trimmed amplifier offset, worst of 10 samples (stretch) | at most 1 mV | 0.34 mV |  |  |  |  |  |  |
+| untrimmed amplifier offset, 10 samples (stretch) | reported | 0.22-1.13 mV |  |  |  |  |  |  |
+| rejection from VIN at 100 kHz, 50 mA (stretch) | at least 30 dB | 33.5 | 26.7 (unmet) | 36.2 | 34.2 | 27.2 (unmet) | 37.0 |  |
+| VOUT peak at release of the loop | at most 1.26 V | 1.231 | 1.223 | 1.243 | 1.234 | 1.225 | 1.247 |  |
+| amplifier headroom beyond saturation | at least 0.2 V | 0.45 | 0.56 | 0.22 | 0.45 | 0.58 | 0.22 |  |
+| trim code against the best of 32, 10 samples | at most 1 code | 0-1 | 0-1 | 0-1 |  |  |  |  |
+| trim code with VAUX late, against code 16 | at most 1 code | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| latch decision at 1 mV, both signs | both right | right | right | right | right | right | right |  |
+| DC error trimmed at one end of the temperature range, run at the other, 5 samples | at most 2 % | 0.51 % | 0.69 % | 0.23 % |  |  |  | 0.70 / 0.83 / 0.47 % (C) |
+| VAUX current with VIN held at 0 V | at most 100 uA | 25.5 | 18.2 | 36.5 | 25.5 | 18.2 | 36.6 |  |
+| VOUT above VIN, VAUX first | at most 0.3 V | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |  |
+| VIN up to VOUT within 2 %, VAUX first | at most 400 us | 309 | 360 | 241 | 287 | 385 | 225 |  |
+| trim code after VAUX first, against code 16 | at most 1 code | 1 | 1 | 0 | 0 | 1 | 0 |  |
+| VOUT above VIN in VIN dips, 0 and 10 mA, 1 and 10 us edges | at most 0.3 V | 0.20 | 0.15 | 0.24 | 0.20 | 0.17 | 0.24 |  |
+| return within 2 % after a VIN dip | at most 400 us | 310 | 362 | 241 | 287 | 387 | 225 |  |
+| search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 |  |
+
+Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows from the release peak down to the last are the project's own checks beside the specification's. The DC error at slow is worst at no load, where VOUT is still coming down from the release when the load staircase starts. The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
+
+### Drawn core
+
+The drawn core has a sign-off of its own (run D), which judges each leaf alone from its extracted layout at every corner.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| amplifier DC gain, EA loaded by the buffer, 0, 10 and 50 mA | at least 44 dB | 47.2 | 47.3 | 46.4 |
+| trim DAC step error, 5 samples | at most 0.5 LSB | 0.15 | 0.20 | 0.15 |
+| gate buffer bandwidth into the pass gate, no load | at least 5 MHz | 14.8 | 17.6 | 12.2 |
+| replica share at 10 mA | 500-2000 ppm | 1042 | 846 | 1222 |
+| buffer share error, 1, 10 and 50 uA | at most 10 % | 2.6 | 2.3 | 9.1 |
+| latch decisions after an opposite one | 0 wrong | 0 | 0 | 0 |
+
+The DAC row comes from `signoff sim signoff/pr_core.toml dac --samples 5` on the extracted layout, because the sign-off refuses its deck (see Open items). The leaves pass DRC in KLayout and Magic and match their schematics in netgen. Their areas are 14612 um2 (pr_ea with its capacitor), 6291 um2 (pr_dac), 3295 um2 (pr_buf), 152 um2 (pr_rep), 1226 um2 (pr_mirror) and 2406 um2 (pr_latch).
+
+![Drawn core leaves](plots/core_layout.png)
+
+## Model
+
+The model in model/ predicts the spread of the DC output error after the trim, which five transistor samples cannot show. It is run by bench model (`python3 -m model.bench`), which simulates the blocks of the part at the corner being judged and takes every parameter from them:
+
+| parameter | from |
+|---|---|
+| systematic offset over load | the nominal part in its own loop (mismatch off), codes 0, 16 and 31, loads 0 to 50 mA |
+| amplifier gain and its share of the systematic offset | the nominal part at balance at 10 mA |
+| DAC step and its change over load | the same two decks, step from codes 0 to 31 |
+| the part's input offset, step and divider ratio | the sample at balance at 10 mA, at both ends of the temperature range |
+| trim-mode crossing (the code at which the latch's answer changes sign) | the sample in trim mode, codes around the one that its offset and step predict |
+| spread of those terms | the same decks on eight more mismatch seeds, as a mean and covariance |
+
+The output error of a part at code n is (REF + Vsys + Vos - (n - 16) LSB) / beta - 1.2 V, with Vsys the systematic offset at the load, Vos the part's own offset and beta the divider ratio. The model draws 2000 parts from the spread, runs the search as trim_sar does on each, and reports the mean, sigma and worst of each part's worst error over load and the share inside 2 %, both at the trim temperature and at the other end of the range. A part trimmed at typical (27 C) or slow (-40 C) is run at 125 C, and one trimmed at fast (125 C) is run at -40 C.
+
+### Trimmed accuracy
+
+The figures come from run C, 2000 drawn parts at each corner. The spread of the part terms comes from the eight seeds of the bench, so it is the same for every sample of a corner.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| worst model - transistors on DC error, codes 0, 16, 31 and found, 0-50 mA (limit 3 mV) | 0.12-0.38 mV | 0.09-0.47 mV | 0.08-0.19 mV |
-| the same, trimmed at one end of the range and run at the other | 0.04-0.16 mV | 0.04-0.27 mV | 0.05-0.52 mV |
-| model: worst trimmed error of 2000 drawn parts | 0.54 % | 0.46 % | 0.64 % |
-| model: share of drawn parts inside 2 % | 100 % | 100 % | 100 % |
-| output noise 100 Hz-10 MHz at 0 / 10 / 50 mA (estimate from .noise) | 71 / 111 / 85 uV | 55 / 94 / 61 uV | 93 / 129 / 105 uV |
+| trim temperature, and the other end of the range | 27 C, 125 C | -40 C, 125 C | 125 C, -40 C |
+| amplifier gain at balance, 10 mA | 49.3 dB | 49.0 dB | 48.8 dB |
+| systematic offset at the input, 10 mA | -1.09 mV | -0.65 mV | -1.79 mV |
+| input offset sigma of the spread | 0.60 mV | 0.61 mV | 0.58 mV |
+| DAC step at the input, 10 mA | 0.346-0.351 mV | 0.205-0.209 mV | 0.531-0.536 mV |
+| change of the step at the other end of the range | +29 to +30 % | +86 to +87 % | -30 to -31 % |
+| worst error over load, mean / sigma, trimmed and run at the trim temperature | 0.27 / 0.07 % | 0.22 / 0.07 % | 0.39 / 0.08 % |
+| the same, worst of 2000 parts, and the share inside 2 % | 0.54 %, 100 % | 0.46 %, 100 % | 0.64 %, 100 % |
+| worst error over load, mean / sigma, run at the other end of the range | 0.45 / 0.07 % | 0.55 / 0.09 % | 0.16 / 0.07 % |
+| the same, worst of 2000 parts, and the share inside 2 % | 0.70 %, 100 % | 0.83 %, 100 % | 0.47 %, 100 % |
 
-The noise is an estimate: ngspice has no periodic noise analysis, and the clocked latch is idle in normal mode. The amplifier dominates at 0 and 50 mA and the replica's flicker noise at 10 mA.
+The DAC's step grows by 86 % from -40 to 125 C at slow, so a part trimmed cold and run hot carries the largest error. Even so the worst of 2000 parts stays below half the limit.
 
-The trim logic's testbench (logic.failures = 0), its Icarus reset test (logic.unknown_after_reset = 0) and the routed block (flow.worst_slack_ns = 0.107, flow.violations = 0, timed at ss -40 C 1.60 V and ff -40 C 1.95 V, because the kit's Liberty stops at 100 C) come from `signoff sim` of benches logic and flow on this revision.
+![Trimmed accuracy, model](plots/accuracy.png)
+
+### Agreement with the transistors
+
+The same bench simulates the whole regulator (pr_reg with the logic) on the same sample: it runs the search, then holds codes 0, 16, 31 and the code found at loads of 0, 1, 10, 25 and 50 mA. model.dc_agree_mv is the worst |model - transistors| on VOUT over those points. The specification holds it to 3 mV at typical, on five mismatch samples.
+
+| figure | tt (A, C) | slow (C) | fast (C) |
+|---|---|---|---|
+| model.dc_agree_mv, 5 samples | 0.08-0.38 | 0.09-0.47 | 0.08-0.19 |
+| the same, the code found at one end of the temperature range run at the other | 0.04-0.18 | 0.04-0.27 | 0.05-0.52 |
+| code found by the search on the transistors | 13-20 | 11-22 | 14-18 |
+| code found by the model's search | 13-19 | 10-21 | 14-17 |
+
+The model's search ends one code below the transistors' in 11 of the 15 samples. The model takes the latch's decision as the sign of the amplifier's own answer in trim mode, which leaves out the latch's own offset and the settling of each trial; which of these moves the code has not been run apart. The comparison is made at the code that the transistors found, so the difference does not enter model.dc_agree_mv.
+
+A planted slip in the DAC (tests/faults/dac_bit3_lines_swapped.patch, bit 3's two lines swapped) moves model.dc_agree_mv to 11.5-11.8 mV over the five samples at tt (run C's model bench on a copy with the patch applied), and the row catches it.
+
+### Output noise
+
+The bench also runs .noise on the regulator at 0, 10 and 50 mA, in normal mode with the code found, and integrates the output noise from 100 Hz to 10 MHz. These figures are an estimate. ngspice has no periodic noise analysis, and the clocked latch is idle in normal mode, so its noise is not in them. The bench checks that the poly resistors of the divider make noise, and runs .noise without KLU.
+
+| figure | tt, 0 mA | tt, 10 mA | tt, 50 mA | slow, 0 / 10 / 50 mA | fast, 0 / 10 / 50 mA |
+|---|---|---|---|---|---|
+| output noise, 100 Hz to 10 MHz | 71-77 uV | 110-111 uV | 84-85 uV | 54-60 / 92-94 / 60-61 uV | 93-98 / 128-129 / 104-105 uV |
+| spot noise at 10 kHz | 507-664 nV/rtHz | 112-114 nV/rtHz | 105-108 nV/rtHz | 299-416 / 104-107 / 98-101 | 793-901 / 124-126 / 116-118 |
+| spot noise at 1 MHz | 0.33-0.34 nV/rtHz | 49-50 nV/rtHz | 36-37 nV/rtHz | 0.30-0.31 / 40-41 / 21-23 | 0.37-0.38 / 59-60 / 48-49 |
+
+The ranges cover the five samples of run C. Each block's share of the integrated noise power at tt, sample 1:
+
+| block | 0 mA | 10 mA | 50 mA |
+|---|---|---|---|
+| amplifier (pr_ea) | 59.7 % | 32.5 % | 52.3 % |
+| replica (pr_rep) | 29.6 % | 51.7 % | 25.7 % |
+| divider (pr_div) | 0.4 % | 5.2 % | 9.5 % |
+| bias (pr_bias) | 4.1 % | 3.9 % | 5.2 % |
+| mirror (pr_mirror) | 3.2 % | 3.5 % | 2.4 % |
+| trim DAC (pr_dac) | 2.8 % | 1.4 % | 2.1 % |
+| buffer (pr_buf) | 0.05 % | 1.6 % | 2.5 % |
+| pass array and the rest | 0.1 % | 0.1 % | 0.2 % |
+
+At no load the loop crosses over near 5 kHz, so the amplifier's noise reaches VOUT up to about that frequency and falls steeply above it. At 10 mA the replica is the largest share.
+
+![Output noise estimate](plots/noise.png)
+
+## Trim logic
+
+trim_sar is synthesisable SystemVerilog, simulated in ngspice through d_cosim with Verilator. Bench logic runs a self-checking testbench of trim_sar around a behavioural comparator with a stated offset per code, over every offset of the DAC's range in tenths of a code, with EN and PGOOD falling in the middle of the search and a stopped clock, and an Icarus reset test that fails on any unknown output. Bench flow runs the PDK's stock OpenROAD flow on trim_sar for sky130hd (`make flow`) and times the routed block with a 5 % derate and a hold margin.
+
+| figure | limit | value |
+|---|---|---|
+| logic.failures: searches that end off the best code, or that a drop or a stopped clock leaves in a wrong state (433 searches) | 0 | 0 |
+| logic.unknown_after_reset: unknown output bits after EN or PGOOD is released (47 checks) | 0 | 0 |
+| flow.worst_slack_ns: worst setup or hold slack at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C | at least 0 ns | 0.107 |
+| flow.violations: DRC, antenna and unrouted nets of the routed block | 0 | 0 |
+
+The kit's sky130hd Liberty stops at 100 C, so the flow times the slow and fast libraries at -40 C. A planted slip in the logic (tests/faults/sar_one_bit_short.patch, the search ending on the decision of bit 1, so bit 0 keeps its trial value) is caught by the testbench.
 
 ## Curves
 
-![Input rejection, tt](plots/psrr.png)
-![Trimmed accuracy, model](plots/accuracy.png)
-![Output noise](plots/noise.png)
-![Power-up at typical](plots/powerup_tt.png)
 ![Phase margin over load](plots/phase_margin.png)
 ![Load step](plots/loadstep.png)
-![Drawn core](plots/core_layout.png)
+![Input rejection](plots/psrr.png)
+![Power-up at typical](plots/powerup_tt.png)
+
+`scripts/plots.py` draws these from the spec folder of a run (`make plots` after `make signoff`): the first four from run A, and the accuracy and noise plots from model sample 1 at tt of run C. `scripts/layout_png.py` draws the core from the built GDS (`make layout-plot`).
+
+## Open items
+
+The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. signoff/pending lists what stays open:
+
+| item | status |
+|---|---|
+| planted fault with C1 across the lower divider resistor | a listed miss: the least phase margin is still 56 degrees at fast on the schematic, so no row catches the slip |
+| p-well and deep n-well junctions of pr_pass and pr_rep | not in the netlist, because the kit's level-3 diode models lose current under reverse bias in ngspice 45 (doc/failures/well-diode-models.md). The supply-order and dip rows read VOUT - VIN against 0.3 V instead of a junction current |
+| DAC step error of the drawn core (pr_core row dac_dnl) | the sign-off refuses the deck for want of a VIN supply; the figures above come from `signoff sim signoff/pr_core.toml dac --samples 5` on the extracted layout |
+| search against known offsets (`make dr4`) | at slow the search ends two or three codes above the best code at 19 of 65 offsets between -8 and -2.25 LSB, and at fast two above at one offset (doc/design_review.rst) |
+| amplifier gain at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (`make crossings`) | 34.5 dB against 44 dB; not mended |
+
+The rejection at 100 kHz is a stretch row and gates nothing. It misses 30 dB at slow (26.7 dB on the extracted core) because the 1.5 mm pass array sits near triode with 0.42 V across it at VIN 1.62 V (doc/failures/local-loop.md).
+
+## Runs
+
+| run | command | what it simulates |
+|---|---|---|
+| A | `signoff run signoff/pufferrail.toml` in `make test` (CI) on this revision | six core leaves from their extracted layouts, the rest from schematic netlists; the mismatch samples that each row names |
+| B | `signoff sim signoff/pufferrail.toml stability loadstep psrr adaptive powerup headroom bias latevaux latch vauxfirst dips --corner tt,slow,fast --schematic --samples 0` on this revision | schematic netlists alone, without mismatch |
+| C | `signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5` on this revision | the model bench on the extracted core leaves, 5 mismatch samples a corner |
+| D | `signoff run signoff/pr_core.toml` in `make test` (CI) on this revision | each drawn leaf alone from its extracted layout |
+
+Every run uses fixed mismatch seeds, so a rerun on the same revision gives the same figures.
