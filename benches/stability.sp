@@ -13,6 +13,12 @@ iload VOUT 0 {iload}
 
 .nodeset v(xdut.pg)=1.8 v(VOUT)=1.2 v(xdut.fb)=0.6
 
+* solve the operating point tightly at every load
+* With ngspice's 100 iterations the point at 4 mA and slow fell through gmin and source stepping
+* to a transient op, which left it 2.6 degrees off; at the default tolerance more iterations alone
+* let Newton stop short of the point.
+.option reltol=1e-6 vntol=1e-9 itl1=5000
+
 .control
 set wr_singlescale
 set appendwrite

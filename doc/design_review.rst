@@ -16,7 +16,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - Fast corner, 10-50 mA: low PMOS thresholds push the EA level the loop needs above the amplifier's ceiling, and the FB-side input device leaves saturation.
      - high
      - The input pair's n-well is on VAUX, which lifts the tail node and the ceiling. The follower sits in its own n-well on PG (doc/failures/buffer-body-effect.md) and is 400/1, whose VSG keeps EA low enough at 50 mA (doc/failures/headroom-net-measure.md).
-     - Bench ``headroom`` at every corner, at 0, 10 and 50 mA, with the loop opened at the divider top. VSD is v(TAIL) - v(EA), and saturation is where the gain from FB to EA, from small DC steps, has halved. Row ``amp_headroom`` (at least 0.2 V), drawn core: 0.449 V typical, 0.565 V slow, 0.217 V fast (at 50 mA). The amplifier's DC gain there is 47.3 to 49.5 dB.
+     - Bench ``headroom`` at every corner, at 0, 10 and 50 mA, with the loop opened at the divider top. VSD is v(TAIL) - v(EA), and saturation is where the gain from FB to EA, from small DC steps, has halved. Row ``amp_headroom`` (at least 0.2 V), drawn core: 0.449 V typical, 0.586 V slow, 0.217 V fast (at 50 mA). The amplifier's DC gain there is 47.3 to 49.5 dB.
    * - DR2
      - Pass gate capacitance counted twice drops the gate pole and the margin at 5 mA.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - Phase margin at 2-5 mA, where the pass enters moderate inversion and crossover approaches the output pole.
      - high
      - Tail share of one unit (0.1 % of the load) clamped near 3 uA, fixed 20 uA pull-up, buffer share of seven units, Cc = 4.4 pF with the buffer gate in C_EA, C1 = 5 pF. Cc grew from 3 pF when the trim DAC's larger units loaded DIO (doc/failures/dac-load-phase-margin.md).
-     - Bench ``stability`` at every corner sweeps 14 loads and prints phase margin, crossover and gain margin at each. Row ``phase_margin``, drawn core: least 64.6 degrees typical, 68.1 slow and 60.9 fast, each at no load, where the crossover is 3.9 to 6.4 kHz. From 2 to 5 mA the margin is 80 to 89 degrees.
+     - Bench ``stability`` at every corner sweeps 14 loads and prints phase margin, crossover and gain margin at each. Row ``phase_margin``, drawn core: least 64.6 degrees typical, 68.1 slow and 60.9 fast, each at no load, where the crossover is 3.9 to 6.4 kHz. From 2 to 5 mA the margin is 80 to 88 degrees.
    * - DR4
      - The search reads the previous trial, and a decision can depend on the one before.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - Power-up order and supply dips: the search decides on a dead amplifier, VAUX-first start, VIN dips with EN high, VOUT held above a collapsing VIN.
      - high
      - pr_pgood holds the logic in reset, clamps PG, turns the mirror shares off and forces every level shifter and the trim mode until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V. Forcing every shifter removed 45 uA a shifter of crowbar current with VIN absent (doc/failures/shifters-without-vin.md). A GOODB-gated nfet_g5v0d10v5 with about 120 ohm of res_high_po (pr_discharge) discharges VOUT while power is not good.
-     - Bench ``vauxfirst`` (VAUX first, VIN held at 0 V for 300 us, EN tied to VIN), every corner, drawn core: VAUX draws 18 to 37 uA with VIN absent, VOUT stays below 1 uV, the search then finds a code within one of 16 and VOUT is within 2 % 241 to 360 us after VIN rises. Bench ``latevaux`` covers VIN first with EN tied to VIN. Bench ``dips`` (VIN 1.8 to 0.3 V and to 1.2 V, 20 us low, 1 us and 10 us edges, EN held high, 0 and 10 mA), every corner, drawn core: READY falls in every dip, the search runs again and finds the same code, and VOUT returns within 2 % in 136 to 362 us. With the first pr_pgood, VOUT stood 0.32 V above VIN at fast with 1 us edges and no load, because GOODB rose 0.27 us after the VIN comparator tripped. The inverter after the comparator (M16) is now 0.42/1, so it trips near mid-rail (doc/failures/dip-pwell-fast.md). ``signoff sim signoff/pufferrail.toml dips --corner fast`` then gives 0.240 V (limit 0.3 V) for row ``dips_pwell``.
+     - Bench ``vauxfirst`` (VAUX first, VIN held at 0 V for 300 us, EN tied to VIN), every corner, drawn core: VAUX draws 18 to 37 uA with VIN absent, VOUT stays below 1 uV, the search then finds a code within one of 16 and VOUT is within 2 % 241 to 360 us after VIN rises. Bench ``latevaux`` covers VIN first with EN tied to VIN. Bench ``dips`` (VIN 1.8 to 0.3 V and to 1.2 V, 20 us low, 1 us and 10 us edges, EN held high, 0 and 10 mA), every corner, drawn core: READY falls in every dip and the search runs again. It finds the same code at slow and fast, and one code off the first at typical after the 1 us dip at no load. VOUT returns within 2 % in 136 to 362 us. With the first pr_pgood, VOUT stood 0.32 V above VIN at fast with 1 us edges and no load, because GOODB rose 0.27 us after the VIN comparator tripped. The inverter after the comparator (M16) is now 0.42/1, so it trips near mid-rail (doc/failures/dip-pwell-fast.md). ``signoff sim signoff/pufferrail.toml dips --corner fast`` then gives 0.240 V (limit 0.3 V) for row ``dips_pwell``.
    * - DR6
      - The trim holds only at its own temperature, because the DAC's correction scales with absolute temperature.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - PGOOD does not check VAUX, so with EN tied to VIN and a slow, late VAUX ramp the search runs on a dead amplifier and keeps a wrong code.
      - high
      - pr_pgood also requires VAUX above a threshold with hysteresis (rising 2.70 V at typical).
-     - Bench ``latevaux``, every corner. Row ``late_vaux_code`` (at most 1 LSB from code 16), drawn core: code 16 at every corner.
+     - Bench ``latevaux``, every corner. Row ``late_vaux_code`` (at most 1 LSB from code 16), drawn core: 0 LSB from code 16 at typical and fast, 1 LSB at slow.
    * - R1
      - With pr_ea drawn, the headroom bench read device internals that extraction renumbers, so amp_headroom would go void; the follower's n-well adds about 0.15 pF to PG against thin undershoot margin.
      - high

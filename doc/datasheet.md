@@ -69,7 +69,7 @@ The corners used below are typical (tt, VIN 1.8 V, VAUX 3.3 V, 27 C), slow (ss, 
 
 pr_pgood holds the logic in reset, clamps the pass gate, turns the mirror shares off, forces every level shifter (the trim mode with them) and discharges VOUT through pr_discharge until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V (2.58 V falling). After reset the search waits two clocks, then takes two clocks a bit, MSB first. In the first clock of each bit the trial code is set and EA is shorted to the diode node; in the second the short opens, the latch fires on the falling clock edge and the logic samples CMP on the next rising edge. After the fifth bit the logic releases the loop and asserts READY, 12 clocks (120 us at 100 kHz) after reset ends. The compensation capacitor and the buffer gate are held at VSS during the trim, so VOUT rises under the loop at release.
 
-You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws less than 37 uA and VOUT stays at VIN. A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code.
+You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws less than 37 uA and VOUT stays at VIN. A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code or, at typical after a 1 us dip at no load, the one next to it.
 
 Note the following when you load the regulator:
 
@@ -92,7 +92,7 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 | enable to VOUT within 2 %, search included | at most 400 us | 311 | 369 | 241 | 287 | 344 | 225 |  |
 | VOUT at 10 mA after power-up (function) | 1.176-1.224 V | 1.1971 | 1.1983 | 1.1964 | 1.1978 | 1.1983 | 1.1964 |  |
 | local loop gain through the replica | at most -6 dB | -7.3 | -6.8 | -7.9 | -7.3 | -6.6 | -7.8 |  |
-| bias start-up, slow and fast VAUX ramps | at most 50 us | 2.4 | 3.3 | 1.7 | 2.3 | 3.2 | 1.7 |  |
+| bias start-up, slow and fast VAUX ramps | at most 50 us | 2.3 | 3.2 | 1.7 | 2.3 | 3.2 | 1.7 |  |
 | worst model - transistors on DC output, codes 0, 16, 31 and found, 0-50 mA, 5 samples | at most 3 mV, tt | 0.08-0.38 (A) | 0.09-0.47 (C) | 0.08-0.19 (C) |  |  |  |  |
 | trim logic testbench failures | 0 | 0 (no corners) |  |  |  |  |  |  |
 | trim logic outputs unknown after reset, Icarus | 0 | 0 (no corners) |  |  |  |  |  |  |
@@ -102,9 +102,9 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 | untrimmed amplifier offset, 10 samples (stretch) | reported | 0.22-1.13 mV |  |  |  |  |  |  |
 | rejection from VIN at 100 kHz, 50 mA (stretch) | at least 30 dB | 33.5 | 26.7 (unmet) | 36.2 | 34.2 | 27.2 (unmet) | 37.0 |  |
 | VOUT peak at release of the loop | at most 1.26 V | 1.231 | 1.223 | 1.243 | 1.234 | 1.225 | 1.247 |  |
-| amplifier headroom beyond saturation | at least 0.2 V | 0.45 | 0.56 | 0.22 | 0.45 | 0.58 | 0.22 |  |
+| amplifier headroom beyond saturation | at least 0.2 V | 0.45 | 0.59 | 0.22 | 0.45 | 0.58 | 0.22 |  |
 | trim code against the best of 32, 10 samples | at most 1 code | 0-1 | 0-1 | 0-1 |  |  |  |  |
-| trim code with VAUX late, against code 16 | at most 1 code | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| trim code with VAUX late, against code 16 | at most 1 code | 0 | 1 | 0 | 0 | 0 | 0 |  |
 | latch decision at 1 mV, both signs | both right | right | right | right | right | right | right |  |
 | DC error trimmed at one end of the temperature range, run at the other, 5 samples | at most 2 % | 0.51 % | 0.69 % | 0.23 % |  |  |  | 0.70 / 0.83 / 0.47 % (C) |
 | VAUX current with VIN held at 0 V | at most 100 uA | 25.5 | 18.2 | 36.5 | 25.5 | 18.2 | 36.6 |  |
@@ -113,7 +113,7 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 | trim code after VAUX first, against code 16 | at most 1 code | 1 | 1 | 0 | 0 | 1 | 0 |  |
 | VOUT above VIN in VIN dips, 0 and 10 mA, 1 and 10 us edges | at most 0.3 V | 0.20 | 0.15 | 0.24 | 0.20 | 0.17 | 0.24 |  |
 | return within 2 % after a VIN dip | at most 400 us | 310 | 362 | 241 | 287 | 387 | 225 |  |
-| search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 |  |
+| search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0-1 | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 |  |
 
 Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows from the release peak down to the last are the project's own checks beside the specification's. The DC error at slow is worst at no load, where VOUT is still coming down from the release when the load staircase starts. The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
 
@@ -240,7 +240,7 @@ The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. s
 
 | item | status |
 |---|---|
-| planted fault with C1 across the lower divider resistor | a listed miss: the least phase margin is still 56 degrees at fast on the schematic, so no row catches the slip |
+| planted fault with C1 across the lower divider resistor | a listed miss: the least phase margin is still 57.4 degrees at fast on the drawn core, so no row catches the slip |
 | p-well and deep n-well junctions of pr_pass and pr_rep | not in the netlist, because the kit's level-3 diode models lose current under reverse bias in ngspice 45 (doc/failures/well-diode-models.md). The supply-order and dip rows read VOUT - VIN against 0.3 V instead of a junction current |
 | DAC step error of the drawn core (pr_core row dac_dnl) | the sign-off refuses the deck for want of a VIN supply; the figures above come from `signoff sim signoff/pr_core.toml dac --samples 5` on the extracted layout |
 | search against known offsets (`make dr4`) | at slow the search ends two or three codes above the best code at 19 of 65 offsets between -8 and -2.25 LSB, and at fast two above at one offset (doc/design_review.rst) |
