@@ -27,7 +27,7 @@ The follower's output pole moves by more than three decades across load. PufferR
 
 doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI): DC error after trim 0.44 % (limit 2 %), least phase margin 64.6 degrees from 0 to 50 mA, 106 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 373 uA at 50 mA, 52.9 dB rejection from VIN at 10 kHz, and 311 us from enable to VOUT within 2 %, search included.
 
-The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the DAC linearity row of the drawn core, which the sign-off refuses to run (a tool row, with the stand-in figures); and two review findings outside CI (`make dr4` and `make crossings`, in doc/design_review.rst). The stretch row at 100 kHz (at least 30 dB) is unmet at slow, with 26.7 dB, and gates nothing (doc/failures/local-loop.md).
+The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the DAC linearity row of the drawn core, which the sign-off refuses to run (a tool row, with the stand-in figures); and two review findings outside CI (`make dr4` and `make crossings`, in doc/design_review.rst). The stretch row at 100 kHz (at least 30 dB) is unmet at slow, with 26.7 dB on the extracted core in the same run, and gates nothing (doc/failures/local-loop.md).
 
 ![Power-up at typical](doc/plots/powerup_tt.png)
 

@@ -2,7 +2,7 @@
 
 PufferRail is a SKY130 linear regulator for a 1.2 V processor-core domain. An NMOS source follower delivers 0 to 50 mA from VIN (1.62 to 1.98 V) into the core's 2 nF of on-die decoupling, with no external capacitor. The amplifier, gate buffer, bias, power-good and trim circuits run from an auxiliary rail, VAUX (3.0 to 3.6 V), so the pass gate can rise above VIN. After power-up a 5-bit search trims the amplifier's offset, and the output stays within ±2 % from no load to full load and from -40 to 125 C.
 
-A follower's output pole moves by more than three decades across load. PufferRail keeps its loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns 0.1 % of the load current to the amplifier tail (clamped near 3 uA at light load) and 0.7 % to the gate buffer. Crossover and the gate pole then follow the output pole at every load, while the regulator draws 31 uA at no load.
+A follower's output pole moves by more than three decades across load. PufferRail keeps its loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns 0.1 % of the load current to the amplifier tail (clamped near 3 uA at light load) and 0.7 % to the gate buffer. Crossover and the gate pole then follow the output pole at every load, while the regulator draws 31 uA at no load (typical, extracted core, run A).
 
 ## Block diagram
 
@@ -69,12 +69,12 @@ The corners used below are typical (tt, VIN 1.8 V, VAUX 3.3 V, 27 C), slow (ss, 
 
 pr_pgood holds the logic in reset, clamps the pass gate, turns the mirror shares off, forces every level shifter (the trim mode with them) and discharges VOUT through pr_discharge until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V (2.58 V falling). After reset the search waits two clocks, then takes two clocks a bit, MSB first. In the first clock of each bit the trial code is set and EA is shorted to the diode node; in the second the short opens, the latch fires on the falling clock edge and the logic samples CMP on the next rising edge. After the fifth bit the logic releases the loop and asserts READY, 12 clocks (120 us at 100 kHz) after reset ends. The compensation capacitor and the buffer gate are held at VSS during the trim, so VOUT rises under the loop at release.
 
-You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws less than 37 uA and VOUT stays at VIN. A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code or, at typical after a 1 us dip at no load, the one next to it.
+You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws at most 36.5 uA and VOUT stays at VIN (extracted core, run A). A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code or, at typical after a 1 us dip at no load, the one next to it.
 
 Note the following when you load the regulator:
 
-- A step from no load to 1 mA with a 1 us edge dips VOUT by about 0.2 V. At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
-- A load release from 50 to 0.5 mA overshoots by 150 to 175 mV, because only the divider and the load discharge VOUT. A current-sink path for load release is not built.
+- A step from no load to 1 mA with a 1 us edge dips VOUT by 216 mV at typical, 175 mV at slow and 276 mV at fast (bench loadstep on a copy with its step changed to 0 to 1 mA, extracted core, not part of run A). At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
+- A load release from 50 to 0.5 mA overshoots by 153 mV at typical, 151 mV at slow and 176 mV at fast (bench loadstep, extracted core, run A), because only the divider and the load discharge VOUT. A current-sink path for load release is not built.
 - There is no over-current limit.
 
 ## Electrical characteristics

@@ -10,4 +10,4 @@ The first fix, 400 iterations at the default tolerance, cleared that point but e
 
 ## Fix
 
-Every held-code point is solved at reltol 1e-6 and vntol 1e-9: by `.option` in benches/model/regulator.spice, which the balance, closed-loop and trim-mode decks include, and after each reset in benches/model/search.sp, whose transient keeps the default tolerance. At that tolerance 1000 Newton iterations were still too few at slow, sample 1 (one point at 10 mA and code 31 fell through to a transient op, 10 uV from the solved point), so Newton gets 5000. With 5000 the decks of slow samples 1 and 3 solve every point by Newton, some after gmin stepping, and none needs a transient op. The 25 mA point of sample 3 at code 21 comes out at 1.19839 V against 1.19838 V from the transient op. The refusal in model/sim.py stays.
+Every held-code point is solved at reltol 1e-6 and vntol 1e-9: by `.option` in benches/model/regulator.spice, which the balance, closed-loop and trim-mode decks include, and after each reset in benches/model/search.sp, whose transient keeps the default tolerance. At that tolerance 1000 Newton iterations were still too few at slow, sample 1, where one point of the transistors deck fell through to a transient op. Against a rerun with 5000 iterations, the only point that differed was 10 mA at code 31, by 10 uV. With 5000 the decks of slow samples 1 and 3 converge at every point without a transient op, some after gmin stepping, and so do all 15 samples of `signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5`. The 25 mA point of sample 3 at code 21 comes out at 1.19839 V against 1.19838 V from the transient op. The refusal in model/sim.py stays.
