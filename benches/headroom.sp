@@ -30,15 +30,14 @@ foreach load 0 10m 50m
 
   * find the sense level that the closed loop would hold
   * VOUT falls as VSENSE rises, so the crossing of VOUT and VSENSE is bisected.
-  * Each operating point opens a new plot, so the bounds are kept as variables.
+  * Each operating point opens a new plot, so the bounds are kept as variables. The trials set the
+  * source itself, so that no reset is needed between them.
+  reset
   set low = 1.1
   set high = 1.3
-  let trial = 0
   repeat 22
     let mid = ($low + $high) / 2
-    let half = mid / 2
-    alterparam vsense = $&half
-    reset
+    alter vsense_src dc = $&mid
     op
     if v(VOUT) > $&mid
       set low = "$&mid"
