@@ -20,6 +20,7 @@ TRIM_REACH = 3
 SPREAD_SEEDS = range(1001, 1009)
 PARTS = 2000
 LIMIT = 0.02 * dc.TARGET
+MODES = ("whole", "agreement", "spread")
 
 
 def other_temperature(temperature):
@@ -36,13 +37,20 @@ def listed(values):
 
 
 def reseeded(place, seed):
-    """The sign-off header with another mismatch seed, for the spread of the offset."""
+    """The sign-off header with another mismatch seed and mismatch on, for the spread of the offset.
+
+    A run without samples gets the kit's section without mismatch, which differs from the one with it
+    only in MC_MM_SWITCH, so the switch is turned on here and the spread is the same in either run."""
     text = place.header.read_text()
     lines = re.findall(r"(?m)^\.option seed=\S+", text)
     if len(lines) != 1:
         raise SimulationError(f"{place.header} has {len(lines)} seed lines, not one")
+    switches = re.findall(r"(?mi)^\.param mc_mm_switch\s*=\s*\S+\s*$", text)
+    if len(switches) != 1:
+        raise SimulationError(f"{place.header} has {len(switches)} MC_MM_SWITCH lines, not one")
+    text = text.replace(lines[0], f".option seed={seed}").replace(switches[0], ".param MC_MM_SWITCH=1")
     path = place.work / f"header_seed{seed}.spice"
-    path.write_text(text.replace(lines[0], f".option seed={seed}"))
+    path.write_text(text)
     return dataclasses.replace(place, header=path)
 
 
@@ -151,11 +159,12 @@ def logic_deck(place):
     return deck
 
 
-def transistors(place, own, other):
-    """The code that the search finds, and VOUT with each code held, from pr_reg itself."""
+def transistors(place, own, other, crossed_too=True):
+    """The code that the search finds, and VOUT with each code held, from pr_reg itself, and with
+    crossed_too the code found run at the other end of the temperature range."""
     found = run(place, "search.sp", "transistors", {
         "LOGIC": logic_deck(place), "LOADS": listed(LOADS), "CODES": listed(HELD_CODES),
-        "OTHER": f"{other:g}"}, [own, other])
+        "OTHER": f"{other:g}", "CROSSED": int(crossed_too)}, [own, other] if crossed_too else [own])
     # The deck's last loop runs at the other temperature, so the log holds both.
     searched = table(found, "search", 2)
     if len(searched) != 1 or searched[0][1] < 0.5:
@@ -163,24 +172,55 @@ def transistors(place, own, other):
     code = int(searched[0][0])
     closed = {(load, int(held)): vout for load, held, vout in table(found, "closed", 3)}
     crossed = {load: vout for load, held, vout in table(found, "crossed", 3)}
-    if len(closed) != len(LOADS) * len({*HELD_CODES, code}) or len(crossed) != len(LOADS):
+    if len(closed) != len(LOADS) * len({*HELD_CODES, code}) or len(crossed) != len(LOADS) * crossed_too:
         raise SimulationError("the transistor deck left points out")
     return code, closed, crossed
 
 
-def main():
-    place = Place(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                  Path(os.environ["SIGNOFF_NETLIST"]), Path.cwd())
-    own = float(os.environ["SIGNOFF_TEMP"])
-    other = other_temperature(own)
-    figures = {}
+def agreement(place, own, other, nominal, whole):
+    """Figures of the model against the transistors on this run's own sample.
 
-    # run the blocks at both temperatures
-    nominal, gain, split = {}, {}, {}
-    for temperature in (own, other):
-        nominal[temperature], gain[temperature], split[temperature] = nominal_part(place, temperature, own)
-    sample = part_values(place, "sample", own, own, True)
-    sample_other = part_values(place, "sample_other", other, own, False)
+    Only the held codes at the trim temperature are needed for model.dc_agree_mv. The whole bench
+    also runs the sample's trim-mode crossing and the code found at the other end of the range."""
+    sample = part_values(place, "sample", own, own, whole)
+    found_code, closed, crossed = transistors(place, own, other, whole)
+
+    # predict each held code and the code found
+    offset, lsb, beta = sample[:3]
+    terms = dc.part_terms(nominal[own], offset, lsb, beta)
+    predicted = {(load, code): vout for code in sorted({*HELD_CODES, found_code})
+                 for load, vout in zip(LOADS, dc.output(terms, code))}
+    index = LOADS.index(AT_LOAD)
+    figures = {
+        "dc_agree_mv": 1000 * dc.worst_difference(predicted, closed),
+        "found_code": found_code,
+        "beta": terms.beta,
+        "lsb_mv": 1000 * terms.lsb[index],
+        "offset_mv": 1000 * terms.offset,
+    }
+    if whole:
+        crossed_at = sample[3]
+        sample_other = part_values(place, "sample_other", other, own, False)
+        moved = dc.part_terms(nominal[other], *sample_other)
+        predicted_crossed = dict(zip(LOADS, dc.output(moved, found_code)))
+        figures |= {
+            "cross_agree_mv": 1000 * dc.worst_difference(predicted_crossed, crossed),
+            "model_code": trim.search(dc.trial_offset(crossed_at, lsb)),
+            "trim_crossing_code": crossed_at,
+            "lsb_drift_pct": 100 * (sample_other[1] / lsb - 1),
+        }
+    record = {
+        "loads": LOADS, "found_code": found_code,
+        "transistors": {f"{load:g} {code}": vout for (load, code), vout in closed.items()},
+        "model": {f"{load:g} {code}": vout for (load, code), vout in predicted.items()},
+    }
+    return figures, record
+
+
+def spread_of_parts(place, own, other, nominal):
+    """Figures of 2000 parts drawn from the spread of the part terms on the eight seeds.
+
+    The seeds are the bench's own, so the spread is the same for every sample of a corner."""
     spread = []
     for seed in SPREAD_SEEDS:
         seeded = reseeded(place, seed)
@@ -188,39 +228,12 @@ def main():
                       + part_values(seeded, f"spread{seed}_other", other, own, False))
     spread = np.array(spread)
 
-    # run the transistors
-    found_code, closed, crossed = transistors(place, own, other)
-
-    # predict each held code and the code found
-    offset, lsb, beta, crossed_at = sample
-    terms = dc.part_terms(nominal[own], offset, lsb, beta)
-    model_code = trim.search(dc.trial_offset(crossed_at, lsb))
-    predicted = {(load, code): vout for code in sorted({*HELD_CODES, found_code})
-                 for load, vout in zip(LOADS, dc.output(terms, code))}
-    moved = dc.part_terms(nominal[other], *sample_other)
-    predicted_crossed = dict(zip(LOADS, dc.output(moved, found_code)))
-
-    # draw parts from the spread of the samples
+    # draw parts from the spread of the seeds
     statistics = {"mean": spread.mean(axis=0), "covariance": np.cov(spread, rowvar=False)}
     own_worst, other_worst = trim.drawn_parts(nominal[own], nominal[other], statistics, PARTS, seed=7)
     trimmed = trim.summary(own_worst, LIMIT)
     carried = trim.summary(other_worst, LIMIT)
-
-    index = LOADS.index(AT_LOAD)
-    figures |= {
-        "dc_agree_mv": 1000 * dc.worst_difference(predicted, closed),
-        "cross_agree_mv": 1000 * dc.worst_difference(predicted_crossed, crossed),
-        "found_code": found_code,
-        "model_code": model_code,
-        "other_temp_c": other,
-        "beta": terms.beta,
-        "lsb_mv": 1000 * terms.lsb[index],
-        "offset_mv": 1000 * terms.offset,
-        "trim_crossing_code": crossed_at,
-        "systematic_mv": 1000 * nominal[own].systematic[index],
-        "gain_db": 20 * math.log10(gain[own]),
-        "gain_term_mv": 1000 * split[own],
-        "lsb_drift_pct": 100 * (sample_other[1] / lsb - 1),
+    figures = {
         "offset_sigma_mv": 1000 * math.sqrt(statistics["covariance"][0, 0]),
         "trimmed_mean_pct": 100 * trimmed["mean"] / dc.TARGET,
         "trimmed_sigma_pct": 100 * trimmed["sigma"] / dc.TARGET,
@@ -231,20 +244,55 @@ def main():
         "crossed_worst_pct": 100 * carried["worst"] / dc.TARGET,
         "crossed_inside_pct": 100 * carried["inside"],
     }
+    record = {"trimmed_worst_pct": list(100 * own_worst / dc.TARGET),
+              "crossed_worst_pct": list(100 * other_worst / dc.TARGET)}
+    return figures, record
+
+
+def main(argv=None):
+    words = sys.argv[1:] if argv is None else argv
+    mode = words[0] if words else "whole"
+    if mode not in MODES or len(words) > 1:
+        raise SimulationError(f"usage: python3 -m model.bench [{' | '.join(MODES)}]")
+    whole = mode == "whole"
+    place = Place(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                  Path(os.environ["SIGNOFF_NETLIST"]), Path.cwd())
+    own = float(os.environ["SIGNOFF_TEMP"])
+    other = other_temperature(own)
+    print(f"model: {mode} at {own:g} C", flush=True)
+
+    # run the nominal blocks, at the other end of the range only where it is used
+    nominal, gain, split = {}, {}, {}
+    for temperature in (own,) if mode == "agreement" else (own, other):
+        nominal[temperature], gain[temperature], split[temperature] = nominal_part(place, temperature, own)
+    index = LOADS.index(AT_LOAD)
+    figures = {
+        "other_temp_c": other,
+        "systematic_mv": 1000 * nominal[own].systematic[index],
+        "gain_db": 20 * math.log10(gain[own]),
+        "gain_term_mv": 1000 * split[own],
+    }
+    record = {}
+
+    # run the transistors on this sample, and the parts of the spread
+    if mode in ("whole", "agreement"):
+        found, kept = agreement(place, own, other, nominal, whole)
+        figures |= found
+        record |= kept
+    if mode in ("whole", "spread"):
+        found, kept = spread_of_parts(place, own, other, nominal)
+        figures |= found
+        record |= kept
 
     # budget the output noise
-    figures |= noise.budget(place.work / "noise", place.header, place.netlist, place.root)
+    if mode in ("whole", "spread"):
+        figures |= noise.budget(place.work / "noise", place.header, place.netlist, place.root)
 
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SimulationError(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
-    (place.work / "model.json").write_text(json.dumps({
-        "loads": LOADS, "found_code": found_code,
-        "transistors": {f"{load:g} {code}": vout for (load, code), vout in closed.items()},
-        "model": {f"{load:g} {code}": vout for (load, code), vout in predicted.items()},
-        "trimmed_worst_pct": list(100 * own_worst / dc.TARGET), "crossed_worst_pct": list(100 * other_worst / dc.TARGET),
-    }, indent=1))
+    (place.work / "model.json").write_text(json.dumps(record, indent=1))
 
 
 if __name__ == "__main__":

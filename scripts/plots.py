@@ -76,7 +76,7 @@ def psrr(run, out):
 
 
 def accuracy(run, out):
-    record = json.loads((run / "model" / "tt_sample_1" / "model.json").read_text())
+    record = json.loads((run / "model_spread" / "tt" / "model.json").read_text())
     plot, axes = figure()
     bins = np.linspace(0, 2.0, 41)
     axes.hist(record["trimmed_worst_pct"], bins=bins, alpha=0.7, label="trimmed and run at 27 C")
@@ -89,7 +89,7 @@ def accuracy(run, out):
 def noise(run, out):
     plot, axes = figure()
     for load in ("0ma", "10ma", "50ma"):
-        table = np.loadtxt(run / "model" / "tt_sample_1" / "noise" / f"noise_spectrum_{load}.csv", delimiter=",", skiprows=1)
+        table = np.loadtxt(run / "model_spread" / "tt" / "noise" / f"noise_spectrum_{load}.csv", delimiter=",", skiprows=1)
         axes.loglog(table[:, 0], table[:, 1], label=load.replace("ma", " mA"))
     finish(plot, axes, ("frequency (Hz)", "output noise (nV/rtHz)", "Output noise estimate from .noise, tt, drawn core"),
            out / "noise.png")

@@ -184,3 +184,34 @@ def test_deck_with_an_error_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "DECKS", tmp_path / "decks")
     with pytest.raises(sim.SimulationError):
         sim.run(place, "case.sp", "case", {}, [27])
+
+
+def header_place(tmp_path, switch):
+    (tmp_path / "header.spice").write_text(
+        f"* tt\n.param MC_MM_SWITCH={switch}\n.param MC_PR_SWITCH=0\n.option seed=1 reltol=1e-4\n.temp 27\n")
+    return sim.Place(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+@pytest.mark.parametrize("switch", [0, 1])
+def test_reseeded_header_has_mismatch_on(tmp_path, switch):
+    print(f"reseeding a header with MC_MM_SWITCH={switch}")
+    seeded = bench.reseeded(header_place(tmp_path, switch), 1003)
+    text = seeded.header.read_text()
+    assert ".option seed=1003 reltol=1e-4" in text
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_MM_SWITCH=0" not in text
+    assert ".param MC_PR_SWITCH=0" in text
+
+
+def test_reseeded_header_without_switch_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n.option seed=1\n.temp 27\n")
+    place = sim.Place(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(sim.SimulationError):
+        bench.reseeded(place, 1001)
+
+
+def test_unknown_mode_fails():
+    print("asking the model bench for a mode it lacks")
+    with pytest.raises(sim.SimulationError):
+        bench.main(["everything"])
+    with pytest.raises(sim.SimulationError):
+        bench.main(["agreement", "spread"])

@@ -59,15 +59,17 @@ foreach load @LOADS@
   end
 end
 
-* run the code found at the other end of the temperature range
-foreach load @LOADS@
-  alterparam iload = $load
-  reset
-  option reltol=1e-6 vntol=1e-9 itl1=5000
-  option temp = @OTHER@
-  op
-  let vout_v = v(VOUT)
-  echo "crossed $load $found $&vout_v"
+* run the code found at the other end of the temperature range, where the bench asks for it
+if @CROSSED@
+  foreach load @LOADS@
+    alterparam iload = $load
+    reset
+    option reltol=1e-6 vntol=1e-9 itl1=5000
+    option temp = @OTHER@
+    op
+    let vout_v = v(VOUT)
+    echo "crossed $load $found $&vout_v"
+  end
 end
 .endc
 .end

@@ -232,7 +232,7 @@ The kit's sky130hd Liberty stops at 100 C, so the flow times the slow and fast l
 ![Input rejection](plots/psrr.png)
 ![Power-up at typical](plots/powerup_tt.png)
 
-`scripts/plots.py` draws these from the spec folder of a run (`make plots` after `make signoff`): the first four from run A, and the accuracy and noise plots from model sample 1 at tt of run C. `scripts/layout_png.py` draws the core from the built GDS (`make layout-plot`).
+`scripts/plots.py` draws these from the spec folder of a run (`make plots` after `make signoff`): the first four from run A, and the accuracy and noise plots from bench model_spread at tt, which runs the spread of the part terms and the noise budget once, the noise on the nominal part. `scripts/layout_png.py` draws the core from the built GDS (`make layout-plot`).
 
 ## Open items
 
