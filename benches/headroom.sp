@@ -19,6 +19,10 @@ iprobe 0 xdut.pg dc 0 ac 1
 
 .nodeset v(xdut.pg)=1.8 v(VOUT)=1.2 v(xdut.fb)=0.6
 
+* solve with KLU
+* It takes about two thirds of the time of the default sparse solver on this netlist.
+.option klu
+
 .control
 set margin_min = 10
 set gain_min = 1000
