@@ -23,13 +23,19 @@ xdut VIN VAUX 0 VOUT REF CLK EN READY pufferrail
 rgrid  VOUT vdecap 0.2
 xdecap vdecap 0 sky130_fd_pr__cap_mim_m3_1 W=1000 L=1000 MF=1
 vload  VOUT vload 0
-iload  vload 0 pwl(0 0 450u 0 451u 1m 550u 1m 551u 10m 650u 10m 651u 25m 750u 25m 751u 50m)
+* Each load after the first is held 60 us, which measure.py needs for its plateau (five 10 us windows)
+* and in which VOUT and the supply current settle to the digits printed.
+iload  vload 0 pwl(0 0 450u 0 451u 1m 510u 1m 511u 10m 570u 10m 571u 25m 630u 25m 631u 50m)
 cready READY 0 5f
+
+* solve with KLU
+* It takes about two thirds of the time of the default sparse solver on this netlist.
+.option klu
 
 .control
 set wr_singlescale
 save VOUT READY EN vin_src#branch vaux_src#branch vload#branch
-tran 50n 850u
+tran 50n 690u
 let supply_current = -(vin_src#branch + vaux_src#branch)
 wrdata powerup.txt v(VOUT) supply_current vload#branch v(EN) v(READY)
 .endc
