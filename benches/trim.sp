@@ -17,7 +17,8 @@ iload VOUT 0 1m
 
 .control
 save TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY VIN xdut.fb xdut.xcore.ea xdut.xcore.dio REF
-tran 50n 200u
+* READY rises 135 us after EN at every corner, at 165 us, so the run ends 15 us after it.
+tran 50n 180u
 
 * read the code that the search left
 let last = length(READY) - 1
