@@ -42,6 +42,21 @@ make powerup      # the main job: builds, then runs the power-up at typical and 
 
 `make test` is the test command. It builds the leaf netlists with xschem, the trim logic's library with Verilator and the core layouts with Magic, runs the unit tests of the bench measurements, the model and the logic and flow scripts, prints signoff/pending and then runs `signoff run` whole on signoff/pr_core.toml and signoff/pufferrail.toml. Other targets are `make sim BENCH=stability CORNER=fast` (one bench at one corner), `make layout` (the GDS of the drawn leaves under build/gds), `make signoff`, `make flow` (the stock OpenROAD flow on trim_sar), `make plots` and `make layout-plot`. Two review runs stay outside CI and their results are in doc/design_review.rst: `make dr4` (the trim search against a known offset) and `make crossings` (each block's shortest testbench at the crossings of the corner ranges).
 
+CI has 120 minutes for `bash .ci/run`, and the aim is 30 minutes for `make test` on 8 cores and 150 CPU-minutes for its simulations, so that a 2-core machine finishes in about 80 minutes. The Makefile calls `signoff run` without `-j`, so signoff runs as many simulations at once as the machine has cores, and signoff/pufferrail.toml lists the rows with the longest runs first, so that none of them starts last. The table gives the processor time of each testbench that was made cheaper, for one run at typical and as its share of the whole sign-off (every corner, sample and condition, and the planted faults, which rerun their rows). Each run was timed with /usr/bin/time around every ngspice it starts (user plus system), on a machine that other jobs shared, so single runs vary by 15 % or more; where the column says paired, the run before and the run after went side by side. The shares before come from the run folders of the last CI run, and the shares after are those scaled by the runs at typical.
+
+| testbench | runs in CI | CPU s a run, before | CPU s a run, after | share before, CPU-min | share after, CPU-min | what changed |
+|---|---|---|---|---|---|---|
+| trim | 30 | 151 (paired), 126, 148 | 68 (paired), 60, 64 | 87 | 39 | offset swept at codes 0, 16 and 31 and in a window round the code found, widened while the best code is on its edge (7 or 8 sweeps in place of 32); search ends 15 us after READY |
+| powerup | 18 | 173 (paired), 182, 199 | 127 (paired), 131, 148 | 62 | 46 | KLU; each load after the first held 60 us in place of 100 us |
+| model | 5, and 5 for the DAC fault | 273, 242 | 88, 88 | 24 and 30 | 8 and 10 | each sample runs only what model.dc_agree_mv needs |
+| model_spread | 1 | | 154 | | 3 | new: the spread of the part terms on the eight seeds and the noise budget, once |
+| latevaux | 3 | 517 | 334 | 27 | 17 | KLU |
+| headroom | 3 | 456 | 301 | 25 | 17 | KLU; the bisection sets the sense source, with no reset between trials |
+| dips | 12 | 338 (paired), 200, 233 | 269 (paired), 169, 186 | 21 | 17 | KLU |
+| crosstemp | 15 | 52 (paired), 58, 61 | 36 (paired), 40, 38 | 14 | 10 | KLU; search ends 15 us after READY |
+
+With the rest of the sign-off (about 10 CPU-minutes) the simulations come to about 175 CPU-minutes in place of 300, which is still above 150. Every figure of these benches is the same after the changes to the digits printed, except where the step of the transient moves a sampled time or peak: t_settle_us by up to 0.03 us, the peak of VOUT - VIN at a 10 us VIN edge with no load by 8 mV (dips.pwell_over_drain1_v, where the discharge starts), vaux_search_v by 10 uV, and amp_gain_min_db by 0.0002 dB. The noise budget now runs on the nominal part, so its figures are no longer those of sample 1. A larger maximum time step would cut the power-up benches further, but it moves the code that the search finds (at typical, no mismatch, by one code with a 250 ns step), so the benches keep theirs.
+
 `signoff` is the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every package that the project imports is served by PyPI, so none is replaced.
 
 ## Repository
