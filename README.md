@@ -42,7 +42,7 @@ make powerup      # the main job: builds, then runs the power-up at typical and 
 
 `make test` is the test command. It builds the leaf netlists with xschem, the trim logic's library with Verilator and the core layouts with Magic, runs the unit tests of the bench measurements, the model and the logic and flow scripts, prints signoff/pending and then runs `signoff run` whole on signoff/pr_core.toml and signoff/pufferrail.toml. Other targets are `make sim BENCH=stability CORNER=fast` (one bench at one corner), `make layout` (the GDS of the drawn leaves under build/gds), `make signoff`, `make flow` (the stock OpenROAD flow on trim_sar), `make plots` and `make layout-plot`. Two review runs stay outside CI and their results are in doc/design_review.rst: `make dr4` (the trim search against a known offset) and `make crossings` (each block's shortest testbench at the crossings of the corner ranges).
 
-CI has 120 minutes for `bash .ci/run`, and the aim is 30 minutes for `make test` on 8 cores and 150 CPU-minutes for its simulations, so that a 2-core machine finishes in about 80 minutes. The Makefile calls `signoff run` without `-j`, so signoff runs as many simulations at once as the machine has cores, and signoff/pufferrail.toml lists the rows with the longest runs first, so that none of them starts last. The table gives the processor time of each testbench that was made cheaper, for one run at typical and as its share of the whole sign-off (every corner, sample and condition, and the planted faults, which rerun their rows). Each run was timed with /usr/bin/time around every ngspice it starts (user plus system), on a machine that other jobs shared, so single runs vary by 15 % or more; where the column says paired, the run before and the run after went side by side. The shares before come from the run folders of the last CI run, and the shares after are those scaled by the runs at typical.
+CI has 120 minutes for `bash .ci/run`, and the aim is 30 minutes for `make test` on 8 cores and 150 CPU-minutes for its simulations, so that a 2-core machine finishes in about 80 minutes. The Makefile calls `signoff run` without `-j`, so signoff runs as many simulations at once as the machine has cores, and signoff/pufferrail.toml lists its own rows with the longest runs first, so that none of those starts last. The table gives the processor time of each testbench that was made cheaper, for one run at typical and as its share of the whole sign-off (every corner, sample and condition, and the planted faults, which rerun their rows). Each run was timed with /usr/bin/time around every ngspice it starts (user plus system), on a machine that other jobs shared, so single runs vary by 15 % or more; where the column says paired, the run before and the run after went side by side. The shares before come from the run folders of the last CI run, and the shares after are those scaled by the runs at typical.
 
 | testbench | runs in CI | CPU s a run, before | CPU s a run, after | share before, CPU-min | share after, CPU-min | what changed |
 |---|---|---|---|---|---|---|
