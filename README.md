@@ -55,7 +55,7 @@ CI has 120 minutes for `bash .ci/run`, and the aim is 30 minutes for `make test`
 | dips | 12 | 338 (paired), 200, 233 | 269 (paired), 169, 186 | 21 | 17 | KLU |
 | crosstemp | 15 | 52 (paired), 58, 61 | 36 (paired), 40, 38 | 14 | 10 | KLU; search ends 15 us after READY |
 
-With the rest of the sign-off (about 10 CPU-minutes) the simulations come to about 185 CPU-minutes in place of 300, which is still above 150. Every figure of these benches is the same after the changes to the digits printed, except where the step of the transient moves a sampled time or peak: t_settle_us by up to 0.03 us, the peak of VOUT - VIN at a 10 us VIN edge with no load by 8 mV (dips.pwell_over_drain1_v, where the discharge starts), vaux_search_v by 10 uV, iq_0ma_ua by 0.0001 uA and amp_gain_min_db by 0.0002 dB. The trim bench reads ready_level at 180 us in place of 200 us, which moves it in the sixth decimal. The noise budget now runs on the nominal part, so its figures are no longer those of sample 1. A larger maximum time step would cut the power-up benches further, but it moves the code that the search finds (at typical, no mismatch, by one code with a 250 ns step), so the benches keep theirs.
+With the rest of the sign-off (about 10 CPU-minutes) the simulations come to about 185 CPU-minutes in place of 300, which is still above 150. Every figure of these benches is the same after the changes to the digits printed, except where the step of the transient moves a sampled time or peak: t_settle_us by up to 0.03 us, the peak of VOUT - VIN at a 10 us VIN edge with no load by 8 mV (dips.pwell_over_drain1_v, where the discharge starts), vaux_search_v by 10 uV, iq_0ma_ua by 0.0001 uA and amp_gain_min_db by 0.0002 dB. The trim bench reads ready_level at 180 us in place of 200 us, which moves it in the sixth decimal. The trim bench was also run side by side at slow and fast on samples 1 and 2: 109 to 173 s a run before, 46 to 77 s after, with the same figures. The noise budget now runs on the nominal part, so its figures are no longer those of sample 1. A larger maximum time step would cut the power-up benches further, but it moves the code that the search finds (at typical, no mismatch, by one code with a 250 ns step), so the benches keep theirs.
 
 `signoff` is the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every package that the project imports is served by PyPI, so none is replaced.
 
