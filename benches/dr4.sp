@@ -5,8 +5,8 @@ PufferRail trim search against a known offset
 .include supplies.spice
 .param vdd=1.8 vaux=3.3 vin_ac=0 vsense=1.2
 .param logic_ohms=1 bench_ohms=1e12 mode=0 code4=1 code3=0 code2=0 code1=0 code0=0
-.param offset_lsb=0 unit_w=0.42 base_w=7
-.param w_ea={base_w + offset_lsb*unit_w} w_dio={base_w - offset_lsb*unit_w} offset_in={offset_lsb}
+.param offset_lsb=0
+.param offset={offset_lsb} steps={floor(4 * offset + 0.5)}
 
 * drive the sense input from the bench
 * The loop stays open, so the amplifier alone sets where EA meets DIO.
@@ -14,14 +14,11 @@ vsense_src VSENSE 0 {vsense}
 xdut VIN VAUX 0 VOUT VSENSE REF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE EQ CMP PGOOD pr_reg
 iload VOUT 0 1m
 
-* add a known offset through two copies of a DAC unit on DIO
-* One DAC unit has the W/L of 0.42/20, and a code step moves one unit from DIO to EA, so a
-* width difference of 2 x 0.42 um at L = 20 um is one LSB. Each copy follows the tail current, as a
-* mismatch does, and the common 7 um keeps both widths legal over +/-15 LSB.
-xoffset_ea  xdut.xcore.ea  xdut.xcore.dio 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=20 W={w_ea} nf=1
-+ ad={0.29*w_ea} as={0.29*w_ea} pd={2*(w_ea + 0.29)} ps={2*(w_ea + 0.29)}
-xoffset_dio xdut.xcore.dio xdut.xcore.dio 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=20 W={w_dio} nf=1
-+ ad={0.29*w_dio} as={0.29*w_dio} pd={2*(w_dio + 0.29)} ps={2*(w_dio + 0.29)}
+* add a known offset through copies of a DAC unit
+* Each copy is the narrow 0.42/20 device of a DAC unit and its gate on DIO, so the offset follows the tail
+* current as a mismatch does and scales as the DAC does in both modes. A single wide device did
+* neither: it read about 15 % larger in trim than in normal mode at slow.
+.include dr4_offset.spice
 
 * run the search through the logic, or hold a code from the bench
 .include trim_pins.spice

@@ -20,7 +20,11 @@ xls1    VIN VAUX VSS TRIM1     GOODB T1   TB1   pr_ls
 xls0    VIN VAUX VSS TRIM0     GOODB T0   TB0   pr_ls
 xlsmode VIN VAUX VSS TRIM_MODE GOODB TM   TMB   pr_ls
 xlseq   VIN VAUX VSS EQ        GOODB EQA  EQAB  pr_ls
-xlsclk  VIN VAUX VSS CLK       GOODB CLKA CLKAB pr_ls
+xlsclk  VIN VAUX VSS LCLK      GOODB CLKA CLKAB pr_ls
+
+* hold the trim latch in reset while EA and DIO are shorted
+* Its reset edge then always falls inside the short, and only the evaluation edge lands on a trial.
+xclkgate VIN VSS CLK EQ LCLK pr_clkgate
 
 .ends pr_ctl
 

@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Trim latch clock gate} -400 -460 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VIN}
+C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=CLK}
+C {devices/ipin.sym} -400 -320 0 0 {name=p4 lab=EQ}
+C {devices/opin.sym} -400 -300 0 0 {name=p5 lab=LCLK}
+T {LCLK = CLK or EQ: the latch stays in reset while EA and DIO are shorted, so its reset edge never lands on a trial} 0 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=lM1d lab=VIN}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=lM1g lab=CLK}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=lM1s lab=MID}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=lM1b lab=VIN}
+T {series pair, twice the inverter's PMOS} -60 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M2 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -190 0 0 {name=lM2d lab=MID}
+C {devices/lab_pin.sym} -20 -160 0 0 {name=lM2g lab=EQ}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=lM2s lab=NORB}
+C {devices/lab_pin.sym} 20 -160 0 0 {name=lM2b lab=VIN}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=lM3d lab=NORB}
+C {devices/lab_pin.sym} -20 0 0 0 {name=lM3g lab=CLK}
+C {devices/lab_pin.sym} 20 30 0 0 {name=lM3s lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 0 {name=lM3b lab=VSS}
+T {minimum} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=lM4d lab=NORB}
+C {devices/lab_pin.sym} 280 0 0 0 {name=lM4g lab=EQ}
+C {devices/lab_pin.sym} 320 30 0 0 {name=lM4s lab=VSS}
+C {devices/lab_pin.sym} 320 0 0 0 {name=lM4b lab=VSS}
+T {minimum} 240 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -160 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -190 0 0 {name=lM5d lab=VIN}
+C {devices/lab_pin.sym} 580 -160 0 0 {name=lM5g lab=NORB}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=lM5s lab=LCLK}
+C {devices/lab_pin.sym} 620 -160 0 0 {name=lM5b lab=VIN}
+T {as pr_drv's output stage, into the shifter} 540 -115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=lM6d lab=LCLK}
+C {devices/lab_pin.sym} 580 0 0 0 {name=lM6g lab=NORB}
+C {devices/lab_pin.sym} 620 30 0 0 {name=lM6s lab=VSS}
+C {devices/lab_pin.sym} 620 0 0 0 {name=lM6b lab=VSS}
+T {minimum} 540 45 0 0 0.2 0.2 {}
