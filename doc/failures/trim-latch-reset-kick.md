@@ -28,3 +28,5 @@ The testbench now enters the offset through a bank of 0.42/20 devices, each half
 | -5 | 2 | 1 | 0 |
 | -3 | 2 | 1 | 0 |
 | -2.5 | 1 | 0 | 0 |
+
+With both changes, the same testbench at 12 of the 65 offsets of `make dr4` at slow and at fast (-8, -7.25, -6, -4, -2.25, -2, 0, 2, 3.75, 4, 6 and 8 LSB) ends on the best code at 18 of the 24 points and one code below it at the other six (+6 and +8 LSB at slow, +2, +4, +6 and +8 LSB at fast). The full 65-step sweep has not been rerun since.
