@@ -3,8 +3,9 @@
 .subckt pr_core VIN VAUX VSS VOUT REF FB VBP TM TMB EQ CLKA
 + T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 PG PGR CMP
 
-* amplifier, trim DAC and comparator
+* amplifier, start-up boost, trim DAC and comparator
 xea    VAUX VSS REF FB VBP TM TMB EQ TAIL EA DIO pr_ea
+xboost VAUX VSS REF FB VBP TM TAIL pr_boost
 xdac   VSS EA DIO T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 pr_dac
 xlatch VIN VAUX VSS EA DIO CLKA TM CMP pr_latch
 
