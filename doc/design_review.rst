@@ -50,8 +50,8 @@ The plan was reviewed twice before the circuits it describes existed: once befor
    * - DR7
      - Release overshoot: the tail share and a stale Cc drive VOUT past 1.2 V when the loop is released.
      - medium
-     - Cc and the follower gate are held at VSS during the trim, so EA restarts from zero (doc/failures/release-overshoot.md).
-     - Bench ``powerup`` at every corner. Row ``release_peak`` (at most 1.26 V), drawn core: 1.231 V typical, 1.223 V slow and 1.243 V fast. At slow and no load the larger Cc slows the rise after release, so VOUT is still 1.22 V when the load staircase starts at 450 us, and the start-up (369 us) and the DC error at no load (1.87 %) have little room left.
+     - Cc and the follower gate are held at VSS during the trim, so EA restarts from zero (doc/failures/release-overshoot.md). A start-up boost (pr_boost) feeds the amplifier tail while FB lies more than about 50 mV below REF and carries nothing in regulation or in trim (doc/failures/startup-no-load-tail.md).
+     - Bench ``powerup`` at every corner. Row ``release_peak`` (at most 1.26 V), drawn core: 1.231 V typical, 1.223 V slow and 1.243 V fast. Before the boost, at slow and no load, VOUT climbed at a few mV/us after release and overshot to 1.223 V at 433 us, which gave a start-up of 369 us and a DC error of 1.81 % at no load. With the boost, ``signoff sim signoff/pufferrail.toml powerup`` (drawn core, pr_boost schematic) gives a start-up of 174.7 us at typical, 191 to 204 us at slow and 146 to 150 us at fast, a DC error of at most 0.52 % and a peak of at most 1.201 V, over the nominal part and two samples at slow and fast.
    * - S1
      - At release VOUT runs far above 1.2 V at every power-up, and no row sees it.
      - high

@@ -2,7 +2,7 @@
 
 PufferRail is a SKY130 linear regulator for a 1.2 V processor-core domain. An NMOS source follower delivers 0 to 50 mA from a 1.62 to 1.98 V input (VIN) into the core's 2 nF of on-die decoupling, with no external capacitor. The amplifier, gate buffer, bias and trim circuits run from a 3.0 to 3.6 V auxiliary rail (VAUX), so the pass gate can rise above VIN. A power-up search trims the amplifier offset before the loop is closed.
 
-The follower's output pole moves by more than three decades across load. PufferRail keeps the loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns 0.1 % of the load current to the amplifier tail (clamped near 3 uA) and 0.7 % to the gate buffer. Crossover and the gate pole therefore follow the output pole at every load.
+The follower's output pole moves by more than three decades across load. PufferRail keeps the loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns 0.1 % of the load current to the amplifier tail (clamped near 3 uA) and 0.7 % to the gate buffer. Crossover and the gate pole therefore follow the output pole at every load. At power-up a start-up boost (pr_boost) adds current to the amplifier tail while FB lies well below REF, so VOUT climbs quickly after the trim releases the loop, and it carries nothing in regulation.
 
 ## Block diagram
 
@@ -48,7 +48,7 @@ make powerup      # the main job: builds, then runs the power-up at typical and 
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells, one a file, with symbols; pr_dac.sch and the symbols of pr_ea, pr_dac, pr_buf, pr_mirror, pr_rep, pr_pass, pr_div and pr_discharge are written by the scripts in scripts/, the rest by hand |
+| xschem/ | leaf cells, one a file, with symbols; pr_dac.sch and the symbols of pr_ea, pr_dac, pr_buf, pr_mirror, pr_rep, pr_pass, pr_div, pr_discharge and pr_boost are written by the scripts in scripts/, the rest by hand |
 | layout/ | one Magic Tcl script for each drawn leaf (pr_ea, pr_dac, pr_buf, pr_rep, pr_mirror, pr_latch), placing the kit's devices and wiring them by hand |
 | spice/ | pr_core.spice, pr_reg.spice and pufferrail.spice above the leaves, with estimated wire loads, and pr_logic.spice with the cosimulation |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
