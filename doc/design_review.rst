@@ -164,4 +164,4 @@ Crossings
      - 334
      - 270
 
-The amplifier misses its gain at ff and 125 C with VIN 1.62 V and VAUX 3.0 V. The input pair's n-well sits on VAUX to lift the tail node and the EA ceiling, and at 3.0 V it lifts them less, so at 50 mA the FB-side device leaves saturation. The case is not mended and is listed in signoff/pending (crossing-fast-low-supply). The load step at the fast corner with high passives (147 mV) and the VAUX-first return at slow with high supplies (380 us) meet their limits with little room. The VAUX-first search at slow with high supplies found code 18, two from the nominal sample's 16. That crossing's own best code was not swept, so no error figure is given.
+The amplifier misses its gain at ff and 125 C with VIN 1.62 V and VAUX 3.0 V. The input pair's n-well sits on VAUX to lift the tail node and the EA ceiling, and at 3.0 V it lifts them less, so at 50 mA the FB-side device leaves saturation. The case is kept in CI as rows of the project's own at that crossing, ea_gain_low_supply in signoff/pr_core.toml and amp_headroom_low_supply in signoff/pufferrail.toml, both on the fast corner with VIN 1.62 V and VAUX 3.0 V. It is not mended: a smaller or longer input pair raises its saturation voltage with its tail node, a narrower follower costs the local loop its margin, and a body effect on the follower costs the fast undershoot its margin (doc/failures/ea-low-supply-headroom.md). Both rows are listed in signoff/pending. The load step at the fast corner with high passives (147 mV) and the VAUX-first return at slow with high supplies (380 us) meet their limits with little room. The VAUX-first search at slow with high supplies found code 18, two from the nominal sample's 16. That crossing's own best code was not swept, so no error figure is given.

@@ -25,9 +25,9 @@ The follower's output pole moves by more than three decades across load. PufferR
 
 ## Results
 
-doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI): DC error after trim 0.44 % (limit 2 %), least phase margin 64.6 degrees from 0 to 50 mA, 106 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 373 uA at 50 mA, 52.9 dB rejection from VIN at 10 kHz, and 311 us from enable to VOUT within 2 %, search included.
+doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI): DC error after trim 0.44 % (limit 2 %), least phase margin 64.6 degrees from 0 to 50 mA, 106 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 373 uA at 50 mA, 52.9 dB rejection from VIN at 10 kHz, and 311 us from enable to VOUT within 2 %, search included. The start-up boost came after run A, and with it the start-up is 175 us at typical, 204 us at slow and 150 us at fast (run E of the datasheet, nominal parts).
 
-The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the DAC linearity row of the drawn core, which the sign-off refuses to run (a tool row, with the stand-in figures); and two review findings outside CI (`make dr4` and `make crossings`, in doc/design_review.rst). The stretch row at 100 kHz (at least 30 dB) is unmet at slow, with 26.7 dB on the extracted core in the same run, and gates nothing (doc/failures/local-loop.md).
+The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the DAC linearity row of the drawn core, which the sign-off refuses to run (a tool row, with the stand-in figures); a review finding outside CI (`make dr4`, in doc/design_review.rst); and the amplifier's gain and headroom at ff and 125 C with VIN 1.62 V and VAUX 3.0 V, a crossing that `make crossings` found, now kept as two rows of the project's own and unmet after three attempts (doc/failures/ea-low-supply-headroom.md). The stretch row at 100 kHz (at least 30 dB) is unmet at slow, with 26.7 dB on the extracted core in the same run, and gates nothing (doc/failures/local-loop.md).
 
 ![Power-up at typical](doc/plots/powerup_tt.png)
 

@@ -67,7 +67,7 @@ The corners used below are typical (tt, VIN 1.8 V, VAUX 3.3 V, 27 C), slow (ss, 
 
 ## Power-up and supply order
 
-pr_pgood holds the logic in reset, clamps the pass gate, turns the mirror shares off, forces every level shifter (the trim mode with them) and discharges VOUT through pr_discharge until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V (2.58 V falling). After reset the search waits two clocks, then takes two clocks a bit, MSB first. In the first clock of each bit the trial code is set and EA is shorted to the diode node; in the second the short opens, the latch fires on the falling clock edge and the logic samples CMP on the next rising edge. After the fifth bit the logic releases the loop and asserts READY, 12 clocks (120 us at 100 kHz) after reset ends. The compensation capacitor and the buffer gate are held at VSS during the trim, so VOUT rises under the loop at release.
+pr_pgood holds the logic in reset, clamps the pass gate, turns the mirror shares off, forces every level shifter (the trim mode with them) and discharges VOUT through pr_discharge until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V (2.58 V falling). After reset the search waits two clocks, then takes two clocks a bit, MSB first. In the first clock of each bit the trial code is set and EA is shorted to the diode node; in the second the short opens, the latch fires on the falling clock edge and the logic samples CMP on the next rising edge. After the fifth bit the logic releases the loop and asserts READY, 12 clocks (120 us at 100 kHz) after reset ends. The compensation capacitor and the buffer gate are held at VSS during the trim, so VOUT rises under the loop at release. While FB lies more than about 50 mV below REF, the start-up boost (pr_boost) adds up to 0.25 to 0.45 uA to the amplifier's tail, so VOUT reaches about 1.1 V within 25 us of release and the main pair settles the rest. The boost carries nothing in regulation and is off in trim.
 
 You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws at most 36.5 uA and VOUT stays at VIN (extracted core, run A). A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code or, at typical after a 1 us dip at no load, the one next to it.
 
@@ -83,13 +83,13 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 
 | row | limit | tt, extracted (A) | slow, extracted (A) | fast, extracted (A) | tt, schematic (B) | slow, schematic (B) | fast, schematic (B) | model, tt / slow / fast (C) |
 |---|---|---|---|---|---|---|---|---|
-| DC output error after trim, 0-50 mA, 5 samples | at most 2 % | 0.44 % | 1.87 % | 0.56 % |  |  |  | 0.54 / 0.46 / 0.64 % (C) |
+| DC output error after trim, 0-50 mA, 5 samples | at most 2 % | 0.35 % (E) | 0.31 % (E) | 0.52 % (E) |  |  |  | 0.54 / 0.46 / 0.64 % (C) |
 | least phase margin, 14 loads from 0 to 50 mA | at least 45 deg | 64.6 | 68.1 | 60.9 | 63.5 | 67.5 | 59.3 |  |
 | undershoot, 0.5 to 50 mA in 1 us | at most 150 mV | 106 | 102 | 138 | 103 | 95 | 135 |  |
-| quiescent current, no load | at most 50 uA, tt | 31.1 | (23.7) | (43.0) | 31.0 | (23.2) | (43.0) |  |
-| quiescent current, 50 mA | at most 1000 uA, tt | 373 | (291) | (425) | 370 | (288) | (421) |  |
+| quiescent current, no load | at most 50 uA, tt | 31.4 (E) | (24.3, E) | (43.4, E) |  |  |  |  |
+| quiescent current, 50 mA | at most 1000 uA, tt | 374 (E) | (291, E) | (425, E) |  |  |  |  |
 | rejection from VIN at 10 kHz, 50 mA | at least 40 dB | 52.9 | 45.7 | 55.5 | 53.6 | 46.3 | 56.2 |  |
-| enable to VOUT within 2 %, search included | at most 400 us | 311 | 369 | 241 | 287 | 344 | 225 |  |
+| enable to VOUT within 2 %, search included | at most 400 us | 175 (E) | 204 (E) | 150 (E) |  |  |  |  |
 | VOUT at 10 mA after power-up (function) | 1.176-1.224 V | 1.1971 | 1.1983 | 1.1964 | 1.1978 | 1.1983 | 1.1964 |  |
 | local loop gain through the replica | at most -6 dB | -7.3 | -6.8 | -7.9 | -7.3 | -6.6 | -7.8 |  |
 | bias start-up, slow and fast VAUX ramps | at most 50 us | 2.3 | 3.2 | 1.7 | 2.3 | 3.2 | 1.7 |  |
@@ -101,7 +101,7 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 | trimmed amplifier offset, worst of 10 samples (stretch) | at most 1 mV | 0.34 mV |  |  |  |  |  |  |
 | untrimmed amplifier offset, 10 samples (stretch) | reported | 0.22-1.13 mV |  |  |  |  |  |  |
 | rejection from VIN at 100 kHz, 50 mA (stretch) | at least 30 dB | 33.5 | 26.7 (unmet) | 36.2 | 34.2 | 27.2 (unmet) | 37.0 |  |
-| VOUT peak at release of the loop | at most 1.26 V | 1.231 | 1.223 | 1.243 | 1.234 | 1.225 | 1.247 |  |
+| VOUT peak at release of the loop | at most 1.26 V | 1.198 (E) | 1.200 (E) | 1.201 (E) |  |  |  |  |
 | amplifier headroom beyond saturation | at least 0.2 V | 0.45 | 0.59 | 0.22 | 0.45 | 0.58 | 0.22 |  |
 | trim code against the best of 32, 10 samples | at most 1 code | 0-1 | 0-1 | 0-1 |  |  |  |  |
 | trim code with VAUX late, against code 16 | at most 1 code | 0 | 1 | 0 | 0 | 0 | 0 |  |
@@ -115,7 +115,7 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 | return within 2 % after a VIN dip | at most 400 us | 310 | 362 | 241 | 287 | 387 | 225 |  |
 | search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0-1 | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 |  |
 
-Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows from the release peak down to the last are the project's own checks beside the specification's. The DC error at slow is worst at no load, where VOUT is still coming down from the release when the load staircase starts. The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
+Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows from the release peak down to the last are the project's own checks beside the specification's. Figures marked E come from run E, which added the start-up boost after runs A and B. It has two mismatch samples at slow and fast besides the nominal part, and the nominal part alone at tt, so the DC error there is the worst of those runs, and the start-up is the nominal part's. The schematic cells of those rows are empty until run B is repeated with the boost. The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
 
 ### Drawn core
 
@@ -244,7 +244,7 @@ The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. s
 | p-well and deep n-well junctions of pr_pass and pr_rep | not in the netlist, because the kit's level-3 diode models lose current under reverse bias in ngspice 45 (doc/failures/well-diode-models.md). The supply-order and dip rows read VOUT - VIN against 0.3 V instead of a junction current |
 | DAC step error of the drawn core (pr_core row dac_dnl) | the sign-off refuses the deck for want of a VIN supply; the figures above come from `signoff sim signoff/pr_core.toml dac --samples 5` on the extracted layout |
 | search against known offsets (`make dr4`) | at slow the search ends two or three codes above the best code at 19 of 65 offsets between -8 and -2.25 LSB, and at fast two above at one offset (doc/design_review.rst) |
-| amplifier gain at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (`make crossings`) | 34.5 dB against 44 dB; not mended |
+| amplifier gain and headroom at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (rows ea_gain_low_supply and amp_headroom_low_supply) | 34.5 dB against 44 dB and 0.067 V against 0.2 V; not mended after three attempts (doc/failures/ea-low-supply-headroom.md) |
 
 The rejection at 100 kHz is a stretch row and gates nothing. It misses 30 dB at slow (26.7 dB on the extracted core) because the 1.5 mm pass array sits near triode with 0.42 V across it at VIN 1.62 V (doc/failures/local-loop.md).
 
@@ -256,5 +256,6 @@ The rejection at 100 kHz is a stretch row and gates nothing. It misses 30 dB at 
 | B | `signoff sim signoff/pufferrail.toml stability loadstep psrr adaptive powerup headroom bias latevaux latch vauxfirst dips --corner tt,slow,fast --schematic --samples 0` on this revision | schematic netlists alone, without mismatch |
 | C | `signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5` on this revision | the model bench on the extracted core leaves, 5 mismatch samples a corner |
 | D | `signoff run signoff/pr_core.toml` in `make test` (CI) on this revision | each drawn leaf alone from its extracted layout |
+| E | `signoff sim signoff/pufferrail.toml powerup --corner tt --samples 0`, then `--corner slow` and `--corner fast` with `--samples 2`, on this revision | six core leaves from their extracted layouts, the rest (pr_boost included) from schematic netlists |
 
 Every run uses fixed mismatch seeds, so a rerun on the same revision gives the same figures.
