@@ -47,6 +47,7 @@ C {devices/lab_pin.sym} 420 -350 0 0 {name=l17 lab=NB}
 C {devices/lab_pin.sym} 380 -320 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 420 -290 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 420 -320 0 0 {name=l20 lab=VSS}
+T {REF side's diode, matched to MNS at L = 4} 450 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -200 0 0 {name=MNS W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l21 lab=NA}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=NB}
@@ -66,11 +67,13 @@ C {devices/lab_pin.sym} 1020 -680 0 0 {name=l29 lab=PD}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l30 lab=NA}
 C {devices/lab_pin.sym} 1020 -620 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1020 -650 0 0 {name=l32 lab=VSS}
+T {copies MNY 1:1} 1050 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -520 0 0 {name=MPD W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -550 0 0 {name=l33 lab=VAUX}
 C {devices/lab_pin.sym} 980 -520 0 0 {name=l34 lab=PD}
 C {devices/lab_pin.sym} 1020 -490 0 0 {name=l35 lab=PD}
 C {devices/lab_pin.sym} 1020 -520 0 0 {name=l36 lab=VAUX}
+T {diode for the copy into TAIL} 1050 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -400 0 0 {name=MPO W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -430 0 0 {name=l37 lab=VAUX}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l38 lab=PD}
