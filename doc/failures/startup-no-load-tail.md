@@ -25,3 +25,15 @@ The figures below come from `signoff sim signoff/pufferrail.toml powerup --corne
 | fast, 2 samples | | 145.9 to 149.8 us | | 0.35 to 0.52 % | | 1.1977 to 1.2009 V |
 
 The tt figures before the change are those of the README (the sign-off run). The slow and fast figures before come from the same command on the previous revision with `--samples 0`.
+
+The boost carries nothing in regulation (row boost_regulation, at most 0.024 nA at every corner, bench boost), so the loop's own rows are unchanged. With the boost in place, `signoff sim signoff/pufferrail.toml stability adaptive psrr headroom loadstep --corner tt,slow,fast --samples 0` (drawn core, pr_boost schematic) gives:
+
+| row | tt | slow | fast | limit |
+|---|---|---|---|---|
+| phase_margin | 64.59 deg | 68.09 deg | 60.84 deg | at least 45 deg |
+| undershoot | 106.2 mV | 101.8 mV | 137.6 mV | at most 150 mV |
+| psrr_10k | 52.90 dB | 45.74 dB | 55.46 dB | at least 40 dB |
+| adaptive_loop | -7.32 dB | -6.76 dB | -7.89 dB | at most -6 dB |
+| amp_headroom | 0.449 V | 0.586 V | 0.217 V | at least 0.2 V |
+
+These match the sign-off figures before the boost to the last digit given in the datasheet. `signoff sim signoff/pufferrail.toml trim --corner slow,fast --samples 0` finds a code one above the best at slow and the best at fast, and the no-load quiescent current at tt is 31.4 uA (limit 50 uA).
