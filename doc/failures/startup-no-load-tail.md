@@ -38,4 +38,4 @@ The boost carries nothing in regulation (row boost_regulation, at most 0.024 nA 
 
 These match the sign-off figures before the boost to the last digit given in the datasheet. `signoff sim signoff/pufferrail.toml trim --corner slow,fast --samples 0` finds a code one above the best at slow and the best at fast, and the no-load quiescent current at tt is 31.4 uA (limit 50 uA).
 
-The other power-up rows gain from the boost at slow (`signoff sim signoff/pufferrail.toml BENCH --corner slow`, drawn core): the VAUX-first return is 206.7 us (bench vauxfirst, 360 us before), the return after a VIN dip at no load with 1 us edges is 204.2 us (bench dips at that point alone, 362 us before), and the search with VAUX ramped late finds code 16 (bench latevaux).
+The other power-up rows gain from the boost at slow (`signoff sim signoff/pufferrail.toml BENCH --corner slow`, drawn core): the VAUX-first return is 206.7 us (bench vauxfirst, 360 us before), the return after a VIN dip at no load with 1 us edges is 204.2 us (bench dips at that point alone, against 362 us for the worst of the four points before), and the search with VAUX ramped late finds code 16 (bench latevaux).
