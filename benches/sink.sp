@@ -21,7 +21,7 @@ foreach load 0 1m 10m 50m
   op
   let sink = abs(@m.xdut.xcore.xrelease.xms.msky130_fd_pr__nfet_g5v0d10v5[id])
   let pull = abs(@m.xdut.xcore.xrelease.xme.msky130_fd_pr__nfet_g5v0d10v5[id])
-  echo "load $load: VOUT $&v(VOUT) V, sink $&sink A, EA pull-down $&pull A"
+  echo "load $load: VOUT $&v(VOUT) V, sink gate $&v(xdut.xcore.xrelease.g) V, sink $&sink A, EA pull-down $&pull A"
   if sink > $worst_sink
     set worst_sink = "$&sink"
   end

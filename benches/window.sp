@@ -23,11 +23,12 @@ shell rm -f window.txt
 foreach load -100u -1m
   alterparam iload = $load
   reset
-  ac dec 40 100 1g
+  op
+  echo "load $load: VOUT $&v(VOUT) V, EA $&v(xdut.xcore.ea) V, sink gate $&v(xdut.xcore.xrelease.g) V"
+  ac dec 20 100 1g
   let loop_gain = -v(VOUT) / v(VSENSE)
   let load_current = real(loop_gain) * 0 + $load
   wrdata window.txt loop_gain load_current
-  echo "load $load: VOUT $&v(VOUT)"
 end
 .endc
 .end

@@ -83,19 +83,19 @@ C {devices/lab_pin.sym} 780 -260 0 0 {name=l42 lab=DT}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 820 -260 0 0 {name=l44 lab=VSS}
 
-T {current gain to EA and the sink} 1200 -760 0 0 0.3 0.3 {}
+T {current gain to the sink and EA} 1200 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -650 0 0 {name=MYD W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -680 0 0 {name=lya lab=Y}
 C {devices/lab_pin.sym} 1180 -650 0 0 {name=lyb lab=Y}
 C {devices/lab_pin.sym} 1220 -620 0 0 {name=lyc lab=VSS}
 C {devices/lab_pin.sym} 1220 -650 0 0 {name=lyd lab=VSS}
 T {carries the excess of the REF side over the tap side, nothing inside the window} 1250 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -520 0 0 {name=ME W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -550 0 0 {name=lea lab=EA}
-C {devices/lab_pin.sym} 1180 -520 0 0 {name=leb lab=Y}
-C {devices/lab_pin.sym} 1220 -490 0 0 {name=lec lab=VSS}
-C {devices/lab_pin.sym} 1220 -520 0 0 {name=led lab=VSS}
-T {ten times Y: at least 3 uA out of EA for 20 mV over the trip at VOUT} 1250 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -520 0 0 {name=ME W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -550 0 0 {name=lea lab=EA}
+C {devices/lab_pin.sym} 2380 -520 0 0 {name=leb lab=G}
+C {devices/lab_pin.sym} 2420 -490 0 0 {name=lec lab=VSS}
+C {devices/lab_pin.sym} 2420 -520 0 0 {name=led lab=VSS}
+T {1/64 of MGD: up to tens of uA out of EA, and nothing at rest, where the gate sits at VSS} 2450 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -390 0 0 {name=MK W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -420 0 0 {name=lka lab=PK}
 C {devices/lab_pin.sym} 1180 -390 0 0 {name=lkb lab=Y}
@@ -118,8 +118,8 @@ C {devices/lab_pin.sym} 1620 -290 0 0 {name=lba lab=VAUX}
 C {devices/lab_pin.sym} 1580 -260 0 0 {name=lbb lab=VBP}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=lbc lab=PK}
 C {devices/lab_pin.sym} 1620 -260 0 0 {name=lbd lab=VAUX}
-T {0.5 uA against MK: the sink stays off until Y carries 50 nA, and at rest MPB has no drop and no current} 1650 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -390 0 0 {name=MGD W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {0.5 uA against MK: the sink stays off until Y carries 25 nA, and at rest MPB has no drop and no current} 1650 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -390 0 0 {name=MGD W=20 L=0.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -420 0 0 {name=lga lab=G}
 C {devices/lab_pin.sym} 1580 -390 0 0 {name=lgb lab=G}
 C {devices/lab_pin.sym} 1620 -360 0 0 {name=lgc lab=VSS}
@@ -143,9 +143,9 @@ C {devices/lab_pin.sym} 2020 -200 0 0 {name=l59 lab=VSS}
 T {hold Y low, so every copy of it stays off} 2050 -210 0 0 0.2 0.2 {}
 
 T {sink} 2400 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -650 0 0 {name=MS W=1500 L=0.5 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -650 0 0 {name=MS W=1500 L=0.8 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -680 0 0 {name=lsa lab=VOUT}
 C {devices/lab_pin.sym} 2380 -650 0 0 {name=lsb lab=G}
 C {devices/lab_pin.sym} 2420 -620 0 0 {name=lsc lab=VSS}
 C {devices/lab_pin.sym} 2420 -650 0 0 {name=lsd lab=VSS}
-T {75 times MGD} 2450 -660 0 0 0.2 0.2 {}
+T {75 times MGD; L = 0.8 keeps the leakage at ff, 125 C under 100 nA} 2450 -660 0 0 0.2 0.2 {}
