@@ -3,7 +3,7 @@ PufferRail stability above the release window
 .include ../spice/pr_reg.spice
 .include supplies.spice
 .include controls.spice
-.param vdd=1.8 vaux=3.3 vin_ac=0 iload=-100u
+.param vdd=1.8 vaux=3.3 vin_ac=0 iload=0.5m
 
 * break both loops at the sense input
 * The release path senses the same divider, so one break opens the main loop and the sink loop.
@@ -11,7 +11,13 @@ xdut VIN VAUX 0 VOUT VSENSE REF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE EQ C
 vbreak VSENSE VOUT dc 0 ac 1
 iload VOUT 0 {iload}
 
-.nodeset v(xdut.pg)=1.2 v(VOUT)=1.24 v(xdut.fb)=0.62
+* hold PG for the operating point only
+* The choke holds the gate at DC and leaves it to the buffer at every frequency of the sweep,
+* so the load below the pass current keeps VOUT above the window and the sink conducting.
+vpg pg_hold 0 2.3
+lpg pg_hold xdut.pg 1e6
+
+.nodeset v(xdut.pg)=2.3 v(VOUT)=1.245 v(xdut.fb)=0.62
 .option reltol=1e-6 vntol=1e-9 itl1=5000
 
 .control
@@ -19,8 +25,8 @@ set wr_singlescale
 set appendwrite
 shell rm -f window.txt
 
-* feed VOUT more than the pass lets through at its lowest gate, so the sink holds it
-foreach load -100u -1m
+* sweep the load below the pass current
+foreach load 0.5m 2m
   alterparam iload = $load
   reset
   op

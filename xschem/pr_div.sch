@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 0 -480 0 0 {name=l11 lab=VOUT}
 C {devices/lab_pin.sym} 0 -420 0 0 {name=l12 lab=FB}
 T {5 pF: over four times the FB node, zero near 530 kHz at the mid-load crossover} 30 -460 0 0 0.2 0.2 {}
 T {release tap} 0 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -900 0 0 {name=RU W=1.41 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -900 0 0 {name=RU W=1.41 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -930 0 0 {name=lua lab=A5}
 C {devices/lab_pin.sym} 0 -870 0 0 {name=lub lab=FB}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=luc lab=VSS}
 T {twin of RL above FB, so FB stays at half of VOUT} 30 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -900 0 0 {name=RL W=1.41 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -900 0 0 {name=RL W=1.41 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -930 0 0 {name=lla lab=FB}
 C {devices/lab_pin.sym} 400 -870 0 0 {name=llb lab=TAPL}
 C {devices/lab_pin.sym} 380 -900 0 0 {name=llc lab=VSS}
-T {about 2.1 kohm: TAPL reaches REF with VOUT 3.5 % high} 430 -910 0 0 0.2 0.2 {}
+T {about 1.7 kohm: TAPL reaches REF with VOUT 3 % high (1.236 V)} 430 -910 0 0 0.2 0.2 {}
