@@ -3,7 +3,7 @@ PufferRail stability above the release window
 .include ../spice/pr_reg.spice
 .include supplies.spice
 .include controls.spice
-.param vdd=1.8 vaux=3.3 vin_ac=0 iload=0.5m
+.param vdd=1.8 vaux=3.3 vin_ac=0 iload=3m pghold=2.2 rhold=1e15
 
 * break both loops at the sense input
 * The release path senses the same divider, so one break opens the main loop and the sink loop.
@@ -14,10 +14,11 @@ iload VOUT 0 {iload}
 * hold PG for the operating point only
 * The choke holds the gate at DC and leaves it to the buffer at every frequency of the sweep,
 * so the load below the pass current keeps VOUT above the window and the sink conducting.
-vpg pg_hold 0 2.3
-lpg pg_hold xdut.pg 1e6
+vpg pg_hold 0 {pghold}
+rpg pg_hold pg_choke {rhold}
+lpg pg_choke xdut.pg 1e6
 
-.nodeset v(xdut.pg)=2.3 v(VOUT)=1.245 v(xdut.fb)=0.62
+.nodeset v(xdut.pg)=2.2 v(VOUT)=1.2 v(xdut.fb)=0.6
 .option reltol=1e-6 vntol=1e-9 itl1=5000
 
 .control
@@ -25,8 +26,15 @@ set wr_singlescale
 set appendwrite
 shell rm -f window.txt
 
+* find PG for 3 mA in regulation, then hold it there
+op
+let pg_set = v(xdut.pg)
+echo "PG for 3 mA: $&pg_set V"
+alterparam pghold = $&pg_set
+alterparam rhold = 1
+
 * sweep the load below the pass current
-foreach load 0.5m 2m
+foreach load 0.5m 1.5m
   alterparam iload = $load
   reset
   op

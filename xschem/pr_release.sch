@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 2420 -550 0 0 {name=lea lab=EA}
 C {devices/lab_pin.sym} 2380 -520 0 0 {name=leb lab=G}
 C {devices/lab_pin.sym} 2420 -490 0 0 {name=lec lab=VSS}
 C {devices/lab_pin.sym} 2420 -520 0 0 {name=led lab=VSS}
-T {1/50 of MGD: EA is pulled in step with the sink current, and nothing leaks into EA at rest, where the gate sits at VSS} 2450 -530 0 0 0.2 0.2 {}
+T {1/100 of MGD: EA is pulled in step with the sink current, and nothing leaks into EA at rest, where the gate sits at VSS} 2450 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -390 0 0 {name=MK W=20 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -420 0 0 {name=lka lab=PK}
 C {devices/lab_pin.sym} 1180 -390 0 0 {name=lkb lab=Y}
@@ -107,12 +107,12 @@ C {devices/lab_pin.sym} 1620 -680 0 0 {name=lpa lab=VAUX}
 C {devices/lab_pin.sym} 1580 -650 0 0 {name=lpb lab=PK}
 C {devices/lab_pin.sym} 1620 -620 0 0 {name=lpc lab=PK}
 C {devices/lab_pin.sym} 1620 -650 0 0 {name=lpd lab=VAUX}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -520 0 0 {name=MPG W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -520 0 0 {name=MPG W=60 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -550 0 0 {name=lqa lab=VAUX}
 C {devices/lab_pin.sym} 1580 -520 0 0 {name=lqb lab=PK}
 C {devices/lab_pin.sym} 1620 -490 0 0 {name=lqc lab=G}
 C {devices/lab_pin.sym} 1620 -520 0 0 {name=lqd lab=VAUX}
-T {sixteen times MPK, so the sink gate charges in tens of ns} 1650 -530 0 0 0.2 0.2 {}
+T {six times MPK: more gain here costs the sink loop its margin at a few mA of pass current} 1650 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -260 0 0 {name=MPB W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -290 0 0 {name=lba lab=VAUX}
 C {devices/lab_pin.sym} 1580 -260 0 0 {name=lbb lab=VBP}
