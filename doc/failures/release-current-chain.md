@@ -13,8 +13,9 @@ After the follower drive rang (release-follower-drive.md) and the compensated de
 | 5 | as 4, sink driver cut to 2:1 | 1.265 V | 1.046 V | 23 degrees |
 | 6 | as 5, 1:1, EA pulled in step with the sink current | 1.295 V | 1.187 V | 58 degrees |
 | 7 | gate diode 320/0.8 (sink 4.7:1), driver 16:1, trip 1.236 V | 1.256 V | 1.163 V | 70 degrees |
+| 8 | as 7, driver 6:1 | 1.269 V | 1.167 V | see window-margin.md |
 
-The release peak and the lowest VOUT are for 50 to 0.5 mA in 1 us at typical, from 1.197 V before the release. The sink loop column is the phase margin of the window testbench at typical with 0.5 and 5 mA below a pass current set by PG at 2.2 V.
+The release peak and the lowest VOUT are for 50 to 0.5 mA in 1 us at typical, from 1.197 V before the release. The sink loop column is the phase margin of the window testbench at typical, in its first form, with loads of 0.5 and 5 mA and PG held at 2.2 V.
 
 ## Cause
 
@@ -24,7 +25,7 @@ The sink loop is the harder part. Its gain from VOUT to sink current is several 
 
 ## Fix
 
-Attempt 7 is the design. A 0.5 uA bleed keeps the sink driver off until Y carries 50 nA, a copy of the tap-side current empties the sink gate as soon as VOUT re-enters the window, and 100 kohm finishes the discharge. The remaining low point after the release comes from the main amplifier, which integrates the 40 to 60 mV excess during the edge and then recovers slowly with its small tail at 0.5 mA. The sign-off figures are in the design's runs below.
+Attempt 8 is the design, with the driver cut from 16 to 6 times for the margin of the sink loop at the fast corner (window-margin.md). A 0.5 uA bleed keeps the sink driver off until Y carries 50 nA, a copy of the tap-side current empties the sink gate as soon as VOUT re-enters the window, and 100 kohm finishes the discharge. The remaining low point after the release comes from the main amplifier, which integrates the 40 to 60 mV excess during the edge and then recovers slowly with its small tail at 0.5 mA. The sign-off figures are in the design's runs below.
 
 ## Runs
 
