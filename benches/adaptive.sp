@@ -11,15 +11,14 @@ PufferRail local bias loop
 xctl VIN VAUX 0 CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE EQ PGOOD VBP TM TMB EQA CLKA
 + T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 GOODB pr_ctl
 xcore VIN VAUX 0 VOUT REF FB VBP TM TMB EQA CLKA
-+ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 PGC PGR CMP TAPL GOODB pr_core
++ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 PGC PGR CMP pr_core
 xpass VIN PG VOUT pr_pass
-xdiv  VOUT FB 0 TAPL pr_div
+xdiv  VOUT FB 0 pr_div
 xdis  VOUT GOODB 0 pr_discharge
 rbus  PGC PG 20
 cbusc PGC 0 0.5p
 cbusp PG  0 0.5p
 cwire_fb FB 0 50f
-cwire_tap TAPL 0 50f
 vbreak PGR PG dc 0 ac 1
 iload VOUT 0 {iload}
 

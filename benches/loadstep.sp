@@ -23,9 +23,8 @@ meas tran vout_before avg v(VOUT) from=38u to=40u
 meas tran vout_dip min v(VOUT) from=40u to=80u
 meas tran vout_after avg v(VOUT) from=78u to=80u
 meas tran vout_peak max v(VOUT) from=80u to=120u
-meas tran vout_release_low_v min v(VOUT) from=80u to=83u
 let undershoot_mv = (vout_before - vout_dip) * 1000
 let overshoot_mv = (vout_peak - vout_after) * 1000
-print undershoot_mv overshoot_mv vout_release_low_v
+print undershoot_mv overshoot_mv
 .endc
 .end

@@ -24,11 +24,6 @@ set wr_singlescale
 set appendwrite
 shell rm -f loop.txt
 
-* let a failed operating point settle in a long transient op
-* The release path can catch ngspice's short default ramp with VOUT above its window, which
-* left the point at 3 mA and slow with the sink on and 34 degrees.
-optran 0 0 0 50n 200u 0
-
 * sweep the load, three points a decade and dense where the pass leaves weak inversion
 foreach load 0 30u 100u 300u 1m 2m 3m 4m 5m 7m 10m 20m 30m 50m
   alterparam iload = $load

@@ -1,7 +1,7 @@
 * PufferRail drawn core
 
 .subckt pr_core VIN VAUX VSS VOUT REF FB VBP TM TMB EQ CLKA
-+ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 PG PGR CMP TAPL GOODB
++ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 PG PGR CMP
 
 * amplifier, start-up boost, trim DAC and comparator
 xea    VAUX VSS REF FB VBP TM TMB EQ TAIL EA DIO pr_ea
@@ -21,8 +21,5 @@ cwire_ea   EA   VSS 50f
 cwire_dio  DIO  VSS 50f
 cwire_tail TAIL VSS 30f
 cwire_rd   RD   VSS 30f
-
-* sink VOUT and pull EA down above the window
-xrelease VAUX VSS VOUT REF TAPL EA VBP TM GOODB pr_release
 
 .ends pr_core

@@ -37,9 +37,9 @@ xctl VIN VAUX VSS CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE EQ PGOOD VBP TM TM
 
 * core, pass array and divider
 xcore VIN VAUX VSS VOUT REF FB VBP TM TMB EQA CLKA
-+ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 PGC PG CMP TAPL GOODB pr_core
++ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 PGC PG CMP pr_core
 xpass VIN PG VOUT pr_pass
-xdiv  VSENSE FB VSS TAPL pr_div
+xdiv  VSENSE FB VSS pr_div
 
 * discharge VOUT while power is not good
 xdis  VOUT GOODB VSS pr_discharge
@@ -50,6 +50,5 @@ rbus  PGC PG 20
 cbusc PGC VSS 0.5p
 cbusp PG  VSS 0.5p
 cwire_fb FB VSS 50f
-cwire_tap TAPL VSS 50f
 
 .ends pr_reg

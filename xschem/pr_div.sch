@@ -8,7 +8,6 @@ T {Feedback divider} -400 -760 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -400 -680 0 0 {name=p1 lab=VOUT}
 C {devices/opin.sym} -400 -660 0 0 {name=p2 lab=FB}
 C {devices/iopin.sym} -400 -640 0 0 {name=p3 lab=VSS}
-C {devices/opin.sym} -400 -620 0 0 {name=p4 lab=TAPL}
 T {ten equal 12 kohm segments, 10 uA at 1.2 V; R1 and R2 of five each for ratio matching} 0 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -650 0 0 {name=R1 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -680 0 0 {name=l1a lab=VOUT}
@@ -28,10 +27,10 @@ C {devices/lab_pin.sym} 360 -620 0 0 {name=l4b lab=A4}
 C {devices/lab_pin.sym} 340 -650 0 0 {name=l4c lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 480 -650 0 0 {name=R5 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 -680 0 0 {name=l5a lab=A4}
-C {devices/lab_pin.sym} 480 -620 0 0 {name=l5b lab=A5}
+C {devices/lab_pin.sym} 480 -620 0 0 {name=l5b lab=FB}
 C {devices/lab_pin.sym} 460 -650 0 0 {name=l5c lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 -650 0 0 {name=R6 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -680 0 0 {name=l6a lab=TAPL}
+C {devices/lab_pin.sym} 600 -680 0 0 {name=l6a lab=FB}
 C {devices/lab_pin.sym} 600 -620 0 0 {name=l6b lab=B1}
 C {devices/lab_pin.sym} 580 -650 0 0 {name=l6c lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 720 -650 0 0 {name=R7 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
@@ -54,14 +53,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -450 0 0 {name=C1 W=50 L=50 MF=1 model=cap_m
 C {devices/lab_pin.sym} 0 -480 0 0 {name=l11 lab=VOUT}
 C {devices/lab_pin.sym} 0 -420 0 0 {name=l12 lab=FB}
 T {5 pF: over four times the FB node, zero near 530 kHz at the mid-load crossover} 30 -460 0 0 0.2 0.2 {}
-T {release tap} 0 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -900 0 0 {name=RU W=1.41 L=6.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -930 0 0 {name=lua lab=A5}
-C {devices/lab_pin.sym} 0 -870 0 0 {name=lub lab=FB}
-C {devices/lab_pin.sym} -20 -900 0 0 {name=luc lab=VSS}
-T {twin of RL above FB, so FB stays at half of VOUT} 30 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -900 0 0 {name=RL W=1.41 L=6.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -930 0 0 {name=lla lab=FB}
-C {devices/lab_pin.sym} 400 -870 0 0 {name=llb lab=TAPL}
-C {devices/lab_pin.sym} 380 -900 0 0 {name=llc lab=VSS}
-T {about 1.7 kohm: TAPL reaches REF with VOUT 3 % high (1.236 V)} 430 -910 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 100 -80 100 -80 -20 {}
-T {Written by scripts/make_symbols.py from pr_div.sch} -80 130 0 0 0.15 0.15 {}
+P 4 5 -80 -20 80 -20 80 80 -80 80 -80 -20 {}
+T {Written by scripts/make_symbols.py from pr_div.sch} -80 110 0 0 0.15 0.15 {}
 T {@symname} -60 -50 0 0 0.3 0.3 {}
 T {@name} 90 -50 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
@@ -19,6 +19,3 @@ T {FB} -75 14 0 0 0.15 0.15 {}
 L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
 T {VSS} -75 34 0 0 0.15 0.15 {}
-L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=TAPL dir=out}
-T {TAPL} -75 54 0 0 0.15 0.15 {}
