@@ -30,12 +30,12 @@ The plan was reviewed twice before the circuits it describes existed: once befor
    * - DR4
      - The search reads the previous trial, and a decision can depend on the one before.
      - high
-     - In trim the buffer gate is cut from EA, an equalize switch shorts EA to DIO for the first clock of each bit, the tail is 4 uA, and each bit takes two clocks. The latch is a StrongARM that resets on every clock and holds its decision in an SR latch. The first cut's latch had a stable "done" state that needed no decision, so it once kept the equalize-phase result with 118 mV at its input (doc/failures/latch-decision.md).
-     - Bench ``trim`` (search, then a 32-code DC sweep, 10 mismatch samples a corner): row ``trim_code_error`` (at most 1 code), drawn core: 0 to 1 at every corner. The known-offset run enters an offset through two bench copies of a DAC unit (0.42/20 per unit, W stepped with the offset, gate on DIO) sinking from EA and DIO, in quarter-LSB steps, drawn core, no mismatch. ``make dr4`` sweeps -8 to +8 LSB at slow and fast, 65 steps a corner. At fast the search ends within one code of the best at 64 steps and two codes above it at -7.25 LSB. At slow it ends within one code from -2 to +8 LSB, and one to three codes above the best from -8 to -2.25 LSB (two codes at 16 steps and three at 3). The shift grows where the search sits at high codes, with most DAC units on the EA side, and the offset devices' own load on EA and DIO adds to it. Listed on signoff/pending.
+     - In trim the buffer gate is cut from EA, an equalize switch shorts EA to DIO for the first clock of each bit, the tail is 4 uA, and each bit takes two clocks. The latch is a StrongARM that resets on every clock and holds its decision in an SR latch. The first cut's latch had a stable "done" state that needed no decision, so it once kept the equalize-phase result with 118 mV at its input (doc/failures/latch-decision.md). pr_clkgate holds the latch in reset for the whole equalize clock, so its reset edge, which kicked EA 141 mV down and DIO 20 mV, never lands on a trial (doc/failures/trim-latch-reset-kick.md).
+     - Bench ``trim`` (search, then a 32-code DC sweep, 10 mismatch samples a corner): row ``trim_code_error`` (at most 1 code), drawn core: 0 to 1 at every corner. The known-offset run enters an offset through a bank of 0.42/20 devices, the narrow device of a DAC unit, each half an LSB, and a two-device string for the quarter step, switched onto EA or DIO (benches/dr4_offset.spice), drawn core, no mismatch. Before the clock gate, with two wide offset devices in place of the bank, ``make dr4`` (-8 to +8 LSB in quarter steps, 65 steps a corner) ended one to three codes above the best at slow from -8 to -2.25 LSB, and two above at fast at -7.25 LSB. The wide devices read about 15 % larger in trim than in the normal-mode sweep, which made up most of the rest. With the gate and the bank, 12 of the 65 offsets at slow and at fast (``signoff sim review/review.toml dr4 --corner slow,fast --samples 0`` at -8, -7.25, -6, -4, -2.25, -2, 0, 2, 3.75, 4, 6 and 8 LSB) end on the best code at 18 points and one code below it at 6. The full 65-step sweep has not been rerun, and that stays on signoff/pending.
    * - DR4a
      - Why the search so often ends exactly one code below, or above, the best code of the sweep.
      - low
-     - None needed inside one code. The search keeps a trial bit while CMP is high, so it ends at the highest code that still reads positive: a round-down, where the sweep's best is the nearest code. With a latch that balanced exactly where the DC sweep does, every sample whose balance point lies in the upper half of an LSB would end one code below. The first cut's latch leaned towards its stored low state, which made that worse. The StrongARM's input charge lands on EA, which is high-impedance in trim while DIO sits on the mirror diode, so the search now balances 0.24 to 1.1 LSB above the DC sweep (most at slow, where the LSB is smallest), and the remaining errors are +1.
+     - None needed inside one code. The search keeps a trial bit while CMP is high, so it ends at the highest code that still reads positive: a round-down, where the sweep's best is the nearest code. With a latch that balanced exactly where the DC sweep does, every sample whose balance point lies in the upper half of an LSB would end one code below. The first cut's latch leaned towards its stored low state, which made that worse. The StrongARM's reset edge landed on EA, which is high-impedance in trim while DIO sits on the mirror diode, so the search balanced 0.24 to 1.1 LSB above the DC sweep (most at slow, where the LSB is smallest), and the errors were +1. With pr_clkgate the reset edge falls inside the equalize short (DR4).
      - Trim runs at tt, slow and fast, 10 samples each, on the schematic with the new latch: code error 0 to 1 at every corner. The extra load of the known-offset devices on EA and DIO adds to that shift at slow (DR4 above).
    * - DR5
      - Power-up order and supply dips: the search decides on a dead amplifier, VAUX-first start, VIN dips with EN high, VOUT held above a collapsing VIN.
@@ -80,7 +80,7 @@ The plan was reviewed twice before the circuits it describes existed: once befor
    * - R4
      - A fixed current into DIO reads as I/gm, so a known offset made that way differs between the search and the sweep.
      - medium
-     - The known offset goes through bench copies of a DAC unit on DIO, which follow the tail current as a mismatch does.
+     - The known offset goes through bench copies of the DAC unit's 0.42/20 device with their gates on DIO, which follow the tail current as a mismatch does and scale as the DAC does in both modes.
      - ``make dr4``, as DR4.
    * - R5
      - A VIN dip at no load leaves VOUT near 1.1 V against 0.3 V of VIN, forward-biasing the isolated p-well.
