@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits it describes existed: once before the first cut (the DR findings, with a second reading of that plan as S1 and S2) and once before the core was drawn (R1 to R5). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Figures marked "drawn core" come from ``signoff run signoff/pufferrail.toml`` (or ``signoff sim`` where a row says so) on this revision with the six core leaves simulated from their extracted layouts and the rest from the schematic netlists. Figures marked "schematic" come from the same benches on the schematic netlists alone. Figures marked "model" come from ``signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5`` on this revision (run C of doc/datasheet.md).
+The plan was reviewed three times before the circuits it describes existed: once before the first cut (the DR findings, with a second reading of that plan as S1 and S2), once before the core was drawn (R1 to R5) and once before the modes beyond the specification (N1 to N4). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Figures marked "drawn core" come from ``signoff run signoff/pufferrail.toml`` (or ``signoff sim`` where a row says so) on this revision with the six core leaves simulated from their extracted layouts and the rest from the schematic netlists. Figures marked "schematic" come from the same benches on the schematic netlists alone. Figures marked "model" come from ``signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5`` on this revision (run C of doc/datasheet.md).
 
 .. list-table::
    :header-rows: 1
@@ -88,10 +88,31 @@ The plan was reviewed twice before the circuits it describes existed: once befor
      - pr_discharge, as DR5.
      - Bench ``dips`` at 0 and 10 mA with 1 us and 10 us edges, as DR5. Worst VOUT - VIN: 0.240 V at fast, no load, 1 us edges, with the faster VIN inverter. Before that it was 0.33 V.
 
+   * - N1
+     - A switched sink at VOUT, tripping at 1.24 V during a release from 50 mA, drags VOUT to about 0.95 V, because the follower carries the sink's current too.
+     - high
+     - A proportional release path with a dead zone: a divider tap, a transconductor that pulls current out of EA above the window, and a linear sink that carries nothing inside it. Not in this revision. Its first cut ran on a branch of the design and met its sink leakage, overload return and window margin rows, but left the release overshoot (71 to 74 mV against 60 mV) and the low point after the release unmet, and with it in place the model bench's balance operating point found no solution and several power-up runs took five to seven times as long, so it was taken out again before sign-off.
+     - None in this revision; listed on signoff/pending (pr_release).
+   * - N2
+     - A step from true no load to 50 mA in 1 us dips VOUT by far more than 150 mV, because nothing moves PG within the first microsecond.
+     - high
+     - A proportional wake path from a capacitor on VOUT into EA. Not built.
+     - None yet; listed on signoff/pending (pr_wake). The dip without it is in the datasheet's user notes.
+   * - N3
+     - Removing an overload lets the follower carry VOUT towards 1.5 V before the no-load loop can move.
+     - high
+     - The release path's sink, sized for the largest current limit, holds VOUT at the window edge while PG comes down. Not in this revision (N1).
+     - None in this revision; listed on signoff/pending (pr_release, pr_ilim).
+   * - N4
+     - A wake path left on during the search pins every trial, because VOUT sits near 0 V with PG clamped.
+     - medium
+     - Gate the wake path off in trim and while PGOOD is low. Not built.
+     - None yet; listed on signoff/pending (pr_wake).
+
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest testbench outside CI at four crossings of the corner ranges, with the drawn core extracted: ss at -40 C with VIN 1.98 V and VAUX 3.6 V (slow_high_supply), ff at 125 C with VIN 1.62 V and VAUX 3.0 V (fast_low_supply), and the two corners with the passives opposite to the transistors (slow_low_passives, fast_high_passives). The configuration is review/review.toml, which copies the limits of the rows that those benches print.
+``make crossings`` runs each block's shortest testbench outside CI at four crossings of the corner ranges, with the drawn core extracted: ss at -40 C with VIN 1.98 V and VAUX 3.6 V (slow_high_supply), ff at 125 C with VIN 1.62 V and VAUX 3.0 V (fast_low_supply), and the two corners with the passives opposite to the transistors (slow_low_passives, fast_high_passives). The configuration is review/review.toml, which copies the limits of the rows that those benches print. The figures below come from the revision before the start-up boost and the trim latch's clock gate. Only the ea bench has been run at the crossings since, with the boost in place, and it gave the same gains.
 
 .. list-table::
    :header-rows: 1

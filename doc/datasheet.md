@@ -35,6 +35,8 @@ A follower's output pole moves by more than three decades across load. PufferRai
 | trim_sar | SystemVerilog successive-approximation search, from VIN |
 | pr_ls | level shifters from VIN to VAUX for the trim code and mode |
 | pr_bias, pr_pgood, pr_discharge | self-biased reference, power-good detector and the VOUT discharge path |
+| pr_boost | start-up boost: current into the amplifier tail while FB lies well below REF, none in regulation or trim |
+| pr_clkgate | holds the trim latch in reset while EA and DIO are shorted |
 
 ## Ports
 
@@ -67,7 +69,7 @@ The corners used below are typical (tt, VIN 1.8 V, VAUX 3.3 V, 27 C), slow (ss, 
 
 ## Power-up and supply order
 
-pr_pgood holds the logic in reset, clamps the pass gate, turns the mirror shares off, forces every level shifter (the trim mode with them) and discharges VOUT through pr_discharge until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V (2.58 V falling). After reset the search waits two clocks, then takes two clocks a bit, MSB first. In the first clock of each bit the trial code is set and EA is shorted to the diode node; in the second the short opens, the latch fires on the falling clock edge and the logic samples CMP on the next rising edge. After the fifth bit the logic releases the loop and asserts READY, 12 clocks (120 us at 100 kHz) after reset ends. The compensation capacitor and the buffer gate are held at VSS during the trim, so VOUT rises under the loop at release. While FB lies more than about 50 mV below REF, the start-up boost (pr_boost) adds up to 0.25 to 0.45 uA to the amplifier's tail, so VOUT reaches about 1.1 V within 25 us of release and the main pair settles the rest. The boost carries nothing in regulation and is off in trim.
+pr_pgood holds the logic in reset, clamps the pass gate, turns the mirror shares off, forces every level shifter (the trim mode with them) and discharges VOUT through pr_discharge until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V (2.58 V falling). After reset the search waits two clocks, then takes two clocks a bit, MSB first. In the first clock of each bit the trial code is set and EA is shorted to the diode node; in the second the short opens, the latch fires on the falling clock edge and the logic samples CMP on the next rising edge. The latch's clock is CLK or EQ (pr_clkgate), so the latch stays in reset through the first clock and its reset edge never falls on a trial. After the fifth bit the logic releases the loop and asserts READY, 12 clocks (120 us at 100 kHz) after reset ends. The compensation capacitor and the buffer gate are held at VSS during the trim, so VOUT rises under the loop at release. While FB lies more than about 50 mV below REF, the start-up boost (pr_boost) adds up to 0.25 to 0.45 uA to the amplifier's tail, so VOUT reaches about 1.1 V within 25 us of release and the main pair settles the rest. The boost carries nothing in regulation and is off in trim.
 
 You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws at most 36.5 uA and VOUT stays at VIN (extracted core, run A). A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code or, at typical after a 1 us dip at no load, the one next to it.
 
@@ -129,8 +131,9 @@ The drawn core has a sign-off of its own (run D), which judges each leaf alone f
 | replica share at 10 mA | 500-2000 ppm | 1042 | 846 | 1222 |
 | buffer share error, 1, 10 and 50 uA | at most 10 % | 2.6 | 2.3 | 9.1 |
 | latch decisions after an opposite one | 0 wrong | 0 | 0 | 0 |
+| amplifier DC gain at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (project's own) | at least 44 dB |  |  | 34.5 (unmet) |
 
-The DAC row comes from `signoff sim signoff/pr_core.toml dac --samples 5` on the extracted layout, because the sign-off refuses its deck (see Open items). The leaves pass DRC in KLayout and Magic and match their schematics in netgen. Their areas are 14612 um2 (pr_ea with its capacitor), 6291 um2 (pr_dac), 3295 um2 (pr_buf), 152 um2 (pr_rep), 1226 um2 (pr_mirror) and 2406 um2 (pr_latch).
+Every row comes from run D. The amplifier's gain at ff and 125 C with VIN 1.62 V and VAUX 3.0 V is a row of the project's own, ea_gain_low_supply, and misses its 44 dB (see Open items). The leaves pass DRC in KLayout and Magic and match their schematics in netgen. Their areas are 14612 um2 (pr_ea with its capacitor), 6291 um2 (pr_dac), 3295 um2 (pr_buf), 152 um2 (pr_rep), 1226 um2 (pr_mirror) and 2406 um2 (pr_latch).
 
 ![Drawn core leaves](plots/core_layout.png)
 
@@ -242,9 +245,10 @@ The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. s
 |---|---|
 | planted fault with C1 across the lower divider resistor | a listed miss: the least phase margin is still 57.4 degrees at fast on the drawn core, so no row catches the slip |
 | p-well and deep n-well junctions of pr_pass and pr_rep | not in the netlist, because the kit's level-3 diode models lose current under reverse bias in ngspice 45 (doc/failures/well-diode-models.md). The supply-order and dip rows read VOUT - VIN against 0.3 V instead of a junction current |
-| DAC step error of the drawn core (pr_core row dac_dnl) | the sign-off refuses the deck for want of a VIN supply; the figures above come from `signoff sim signoff/pr_core.toml dac --samples 5` on the extracted layout |
-| search against known offsets (`make dr4`) | at slow the search ends two or three codes above the best code at 19 of 65 offsets between -8 and -2.25 LSB, and at fast two above at one offset (doc/design_review.rst) |
+| search against known offsets (`make dr4`) | the full 65-offset sweep has not been rerun since the latch's clock gate; at 12 offsets a corner at slow and fast the search ends on the best code or one below it (doc/failures/trim-latch-reset-kick.md) |
 | amplifier gain and headroom at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (rows ea_gain_low_supply and amp_headroom_low_supply) | 34.5 dB against 44 dB and 0.067 V against 0.2 V; not mended after three attempts (doc/failures/ea-low-supply-headroom.md) |
+| layout of pr_boost | not drawn; simulated from its schematic |
+| release path, over-current limit and fast wake from no load | not in this revision (doc/design_review.rst, N1 to N4) |
 
 The rejection at 100 kHz is a stretch row and gates nothing. It misses 30 dB at slow (26.7 dB on the extracted core) because the 1.5 mm pass array sits near triode with 0.42 V across it at VIN 1.62 V (doc/failures/local-loop.md).
 
