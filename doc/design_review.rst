@@ -91,7 +91,7 @@ The plan was reviewed three times before the circuits it describes existed: once
    * - N1
      - A switched sink at VOUT, tripping at 1.24 V during a release from 50 mA, drags VOUT to about 0.95 V, because the follower carries the sink's current too.
      - high
-     - A proportional release path with a dead zone: a divider tap, a transconductor that pulls current out of EA above the window, and a linear sink that carries nothing inside it. Not in this revision. Its first cut ran on a branch of the design and met its sink leakage, overload return and window margin rows, but left the release overshoot (71 to 74 mV against 60 mV) and the low point after the release unmet, and with it in place the model bench's balance operating point found no solution and several power-up runs took five to seven times as long, so it was taken out again before sign-off.
+     - A proportional release path with a dead zone: a divider tap, a transconductor that pulls current out of EA above the window, and a linear sink that carries nothing inside it. Not in this revision. Its first cut ran on a branch of the design and met its sink leakage, overload return and window margin rows, but left the release overshoot (71 to 74 mV against 60 mV) and the low point after the release unmet, and with it in place the model bench's balance operating point found no solution and the headroom bench took four times as long, so it was taken out again before sign-off (doc/failures/release-path-withdrawn.md).
      - None in this revision; listed on signoff/pending (pr_release).
    * - N2
      - A step from true no load to 50 mA in 1 us dips VOUT by far more than 150 mV, because nothing moves PG within the first microsecond.

@@ -25,9 +25,9 @@ The follower's output pole moves by more than three decades across load. PufferR
 
 ## Results
 
-doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI): DC error after trim 0.44 % (limit 2 %), least phase margin 64.6 degrees from 0 to 50 mA, 106 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 373 uA at 50 mA, 52.9 dB rejection from VIN at 10 kHz, and 311 us from enable to VOUT within 2 %, search included. The start-up boost came after run A, and with it the start-up is 175 us at typical, 204 us at slow and 150 us at fast (run E of the datasheet, nominal parts).
+doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI on this revision): DC error after trim 0.42 % (limit 2 %), least phase margin 64.6 degrees from 0 to 50 mA, 106 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 374 uA at 50 mA, 52.9 dB rejection from VIN at 10 kHz, and 171 us from enable to VOUT within 2 %, search included (202 us at slow, 150 us at fast).
 
-The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the DAC linearity row of the drawn core, which the sign-off refuses to run (a tool row, with the stand-in figures); a review finding outside CI (`make dr4`, in doc/design_review.rst); and the amplifier's gain and headroom at ff and 125 C with VIN 1.62 V and VAUX 3.0 V, a crossing that `make crossings` found, now kept as two rows of the project's own and unmet after three attempts (doc/failures/ea-low-supply-headroom.md). The stretch row at 100 kHz (at least 30 dB) is unmet at slow, with 26.7 dB on the extracted core in the same run, and gates nothing (doc/failures/local-loop.md).
+The sign-off's last line is SIGNOFF OPEN for both configurations, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the amplifier's gain and headroom at ff and 125 C with VIN 1.62 V and VAUX 3.0 V, a crossing that `make crossings` found, kept as two rows of the project's own and unmet after three attempts (doc/failures/ea-low-supply-headroom.md), which is why signoff/pr_core.toml ends OPEN; the layout of the start-up boost; the full known-offset sweep (`make dr4`), not rerun since the latch's clock gate; and the release path, over-current limit and fast wake from no load, which are not in this revision. The stretch row at 100 kHz (at least 30 dB) is unmet at slow, with 26.7 dB on the extracted core in the same run, and gates nothing (doc/failures/local-loop.md).
 
 ![Power-up at typical](doc/plots/powerup_tt.png)
 
@@ -42,7 +42,7 @@ make powerup      # the main job: builds, then runs the power-up at typical and 
 
 `make test` is the test command. It builds the leaf netlists with xschem, the trim logic's library with Verilator and the core layouts with Magic, runs the unit tests of the bench measurements, the model and the logic and flow scripts, prints signoff/pending and then runs `signoff run` whole on signoff/pr_core.toml and signoff/pufferrail.toml. Other targets are `make sim BENCH=stability CORNER=fast` (one bench at one corner), `make layout` (the GDS of the drawn leaves under build/gds), `make signoff`, `make flow` (the stock OpenROAD flow on trim_sar), `make plots` and `make layout-plot`. Two review runs stay outside CI and their results are in doc/design_review.rst: `make dr4` (the trim search against a known offset) and `make crossings` (each block's shortest testbench at the crossings of the corner ranges).
 
-CI has 120 minutes for `bash .ci/run`, and the aim is 30 minutes for `make test` on 8 cores and 150 CPU-minutes for its simulations, so that a 2-core machine finishes in about 80 minutes. The Makefile calls `signoff run` without `-j`, so signoff runs as many simulations at once as the machine has cores, and signoff/pufferrail.toml lists its own rows with the longest runs first, so that none of those starts last. The table gives the processor time of each testbench that was made cheaper, for one run at typical and as its share of the whole sign-off (every corner, sample and condition, and the planted faults, which rerun their rows). Each run was timed with /usr/bin/time around every ngspice it starts (user plus system), on a machine that other jobs shared, so single runs vary by 15 % or more; where the column says paired, the run before and the run after went side by side. The shares before come from the run folders of the last CI run, and the shares after are those scaled by the runs at typical.
+CI has 120 minutes for `bash .ci/run`, and the aim is 30 minutes for `make test` on 8 cores and 150 CPU-minutes for its simulations, so that a 2-core machine finishes in about 80 minutes. The Makefile calls `signoff run` without `-j`, so signoff runs as many simulations at once as the machine has cores, and signoff/pufferrail.toml lists its own rows with the longest runs first. The sign-off still starts the locked rows' benches first, so latevaux, headroom and dips start about 20 minutes into the run. The table gives the processor time of each testbench that was made cheaper, for one run at typical and as its share of the whole sign-off (every corner, sample and condition, and the planted faults, which rerun their rows). Each run was timed with /usr/bin/time around every ngspice it starts (user plus system), on a machine that other jobs shared, so single runs vary by 15 % or more; where the column says paired, the run before and the run after went side by side. The shares before come from the run folders of the last CI run, and the shares after are those scaled by the runs at typical.
 
 | testbench | runs in CI | CPU s a run, before | CPU s a run, after | share before, CPU-min | share after, CPU-min | what changed |
 |---|---|---|---|---|---|---|
@@ -57,19 +57,21 @@ CI has 120 minutes for `bash .ci/run`, and the aim is 30 minutes for `make test`
 
 With the rest of the sign-off (about 10 CPU-minutes) the simulations come to about 185 CPU-minutes in place of 300, which is still above 150. Every figure of these benches is the same after the changes to the digits printed, except where the step of the transient moves a sampled time or peak: t_settle_us by up to 0.03 us, the peak of VOUT - VIN at a 10 us VIN edge with no load by 8 mV (dips.pwell_over_drain1_v, where the discharge starts), vaux_search_v by 10 uV, iq_0ma_ua by 0.0001 uA and amp_gain_min_db by 0.0002 dB. The trim bench reads ready_level at 180 us in place of 200 us, which moves it in the sixth decimal. The trim bench was also run side by side at slow and fast on samples 1 and 2: 109 to 173 s a run before, 46 to 77 s after, with the same figures. The noise budget now runs on the nominal part, so its figures are no longer those of sample 1. A larger maximum time step would cut the power-up benches further, but it moves the code that the search finds (at typical, no mismatch, by one code with a 250 ns step), so the benches keep theirs.
 
+The budget is not met. On this revision, with the start-up boost and the trim latch's clock gate in place, the whole of `bash .ci/run` on a fresh clone with an empty HOME took 34.4 minutes on 8 cores and 250 CPU-minutes (user plus system of every process it started, the builds, the flow and both sign-offs included), against 30 minutes and 150 CPU-minutes. A 2-core machine would need about two hours. Most of the excess is in the power-up bench: in that run 4 of its 15 mismatch runs took 630 to 880 s each (tt samples 2 and 4, slow sample 2, fast sample 1), against 130 to 320 s for the others, with only about 15 % more time points, most of them round the release of the loop and the first load step. The earlier figures of the table above were taken before the boost, and the cause of these slow runs has not been found.
+
 `signoff` is the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every package that the project imports is served by PyPI, so none is replaced.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells, one a file, with symbols; pr_dac.sch and the symbols of pr_ea, pr_dac, pr_buf, pr_mirror, pr_rep, pr_pass, pr_div, pr_discharge and pr_boost are written by the scripts in scripts/, the rest by hand |
+| xschem/ | leaf cells, one a file, with symbols; pr_dac.sch, pr_clkgate.sch and the symbols of pr_ea, pr_dac, pr_buf, pr_mirror, pr_rep, pr_pass, pr_div, pr_discharge, pr_boost and pr_clkgate are written by the scripts in scripts/, the rest by hand |
 | layout/ | one Magic Tcl script for each drawn leaf (pr_ea, pr_dac, pr_buf, pr_rep, pr_mirror, pr_latch), placing the kit's devices and wiring them by hand |
 | spice/ | pr_core.spice, pr_reg.spice and pufferrail.spice above the leaves, with estimated wire loads, and pr_logic.spice with the cosimulation |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
 | model/ | the Python model of the trimmed DC error and the noise budget, and its bench |
 | flow/ | the OpenROAD flow script for trim_sar, its config.mk and SDC, and the reader of its reports |
-| benches/ | ngspice testbenches and measure.py, which reads their data; benches/core/ holds the drawn leaves' own testbenches, benches/model/ the model's block decks and benches/logic/ the self-checking testbench and reset test of trim_sar |
+| benches/ | ngspice testbenches and measure.py, which reads their data (dr4_offset.spice, the known-offset bank, is written by scripts/dr4_offset.py); benches/core/ holds the drawn leaves' own testbenches, benches/model/ the model's block decks and benches/logic/ the self-checking testbench and reset test of trim_sar |
 | signoff/ | the configurations, the locked limits and the pending list |
 | review/ | the configuration of the review runs outside CI |
 | doc/ | datasheet, design review table, failure notes and plots |

@@ -85,39 +85,44 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 
 | row | limit | tt, extracted (A) | slow, extracted (A) | fast, extracted (A) | tt, schematic (B) | slow, schematic (B) | fast, schematic (B) | model, tt / slow / fast (C) |
 |---|---|---|---|---|---|---|---|---|
-| DC output error after trim, 0-50 mA, 5 samples | at most 2 % | 0.35 % (E) | 0.31 % (E) | 0.52 % (E) |  |  |  | 0.54 / 0.46 / 0.64 % (C) |
-| least phase margin, 14 loads from 0 to 50 mA | at least 45 deg | 64.6 | 68.1 | 60.9 | 63.5 | 67.5 | 59.3 |  |
+| DC output error after trim, 0-50 mA, 5 samples | at most 2 % | 0.42 % | 0.36 % | 0.56 % |  |  |  | 0.54 / 0.46 / 0.64 % (C) |
+| least phase margin, 14 loads from 0 to 50 mA | at least 45 deg | 64.6 | 68.1 | 60.8 | 63.5 | 67.5 | 59.3 |  |
 | undershoot, 0.5 to 50 mA in 1 us | at most 150 mV | 106 | 102 | 138 | 103 | 95 | 135 |  |
-| quiescent current, no load | at most 50 uA, tt | 31.4 (E) | (24.3, E) | (43.4, E) |  |  |  |  |
-| quiescent current, 50 mA | at most 1000 uA, tt | 374 (E) | (291, E) | (425, E) |  |  |  |  |
+| quiescent current, no load | at most 50 uA, tt | 31.4 |  |  |  |  |  |  |
+| quiescent current, 50 mA | at most 1000 uA, tt | 374 |  |  |  |  |  |  |
 | rejection from VIN at 10 kHz, 50 mA | at least 40 dB | 52.9 | 45.7 | 55.5 | 53.6 | 46.3 | 56.2 |  |
-| enable to VOUT within 2 %, search included | at most 400 us | 175 (E) | 204 (E) | 150 (E) |  |  |  |  |
-| VOUT at 10 mA after power-up (function) | 1.176-1.224 V | 1.1971 | 1.1983 | 1.1964 | 1.1978 | 1.1983 | 1.1964 |  |
-| local loop gain through the replica | at most -6 dB | -7.3 | -6.8 | -7.9 | -7.3 | -6.6 | -7.8 |  |
+| enable to VOUT within 2 %, search included | at most 400 us | 171 | 202 | 150 |  |  |  |  |
+| VOUT at 10 mA after power-up (function) | 1.176-1.224 V | 1.1978 | 1.1987 | 1.1964 |  |  |  |  |
+| local loop gain through the replica | at most -6 dB | -7.3 | -6.7 | -7.9 | -7.3 | -6.6 | -7.8 |  |
 | bias start-up, slow and fast VAUX ramps | at most 50 us | 2.3 | 3.2 | 1.7 | 2.3 | 3.2 | 1.7 |  |
-| worst model - transistors on DC output, codes 0, 16, 31 and found, 0-50 mA, 5 samples | at most 3 mV, tt | 0.08-0.38 (A) | 0.09-0.47 (C) | 0.08-0.19 (C) |  |  |  |  |
+| worst model - transistors on DC output, codes 0, 16, 31 and found, 0-50 mA, 5 samples | at most 3 mV, tt | 0.12-0.45 (A) | 0.09-0.47 (C) | 0.08-0.19 (C) |  |  |  |  |
+| trimmed accuracy of 2000 model parts, worst (stretch) | at most 2 %, tt | 0.47 % (A) |  |  |  |  |  |  |
 | trim logic testbench failures | 0 | 0 (no corners) |  |  |  |  |  |  |
 | trim logic outputs unknown after reset, Icarus | 0 | 0 (no corners) |  |  |  |  |  |  |
 | routed trim logic, worst setup and hold slack, 5 % derate | at least 0 ns | 0.107 (timed at slow and fast) |  |  |  |  |  |  |
 | routed trim logic, DRC, antenna and unrouted nets | 0 | 0 |  |  |  |  |  |  |
-| trimmed amplifier offset, worst of 10 samples (stretch) | at most 1 mV | 0.34 mV |  |  |  |  |  |  |
-| untrimmed amplifier offset, 10 samples (stretch) | reported | 0.22-1.13 mV |  |  |  |  |  |  |
+| trimmed amplifier offset, worst of 10 samples (stretch) | at most 1 mV | 0.27 mV |  |  |  |  |  |  |
+| untrimmed amplifier offset, 10 samples (stretch) | reported | 0.10-1.40 mV |  |  |  |  |  |  |
 | rejection from VIN at 100 kHz, 50 mA (stretch) | at least 30 dB | 33.5 | 26.7 (unmet) | 36.2 | 34.2 | 27.2 (unmet) | 37.0 |  |
-| VOUT peak at release of the loop | at most 1.26 V | 1.198 (E) | 1.200 (E) | 1.201 (E) |  |  |  |  |
+| VOUT peak at release of the loop | at most 1.26 V | 1.199 | 1.200 | 1.198 |  |  |  |  |
 | amplifier headroom beyond saturation | at least 0.2 V | 0.45 | 0.59 | 0.22 | 0.45 | 0.58 | 0.22 |  |
-| trim code against the best of 32, 10 samples | at most 1 code | 0-1 | 0-1 | 0-1 |  |  |  |  |
-| trim code with VAUX late, against code 16 | at most 1 code | 0 | 1 | 0 | 0 | 0 | 0 |  |
+| the same at ff, 125 C, VIN 1.62 V, VAUX 3.0 V | at least 0.2 V |  |  | 0.068 (unmet) |  |  |  |  |
+| start-up boost current in regulation, FB 10 mV below REF to 0.3 V above | at most 0.5 nA | 0.004 | 0.003 | 0.024 |  |  |  |  |
+| start-up boost current in trim, FB at 0 V | at most 0.5 nA | 0.011 | 0.008 | 0.039 |  |  |  |  |
+| start-up boost current at release, FB at 0 V | at least 0.05 uA | 0.33 | 0.25 | 0.45 |  |  |  |  |
+| trim code against the best of the offset sweep, 10 samples | at most 1 code | 0-1 | 0-1 | 0-1 |  |  |  |  |
+| trim code with VAUX late, against code 16 | at most 1 code | 0 | 0 | 0 |  |  |  |  |
 | latch decision at 1 mV, both signs | both right | right | right | right | right | right | right |  |
-| DC error trimmed at one end of the temperature range, run at the other, 5 samples | at most 2 % | 0.51 % | 0.69 % | 0.23 % |  |  |  | 0.70 / 0.83 / 0.47 % (C) |
-| VAUX current with VIN held at 0 V | at most 100 uA | 25.5 | 18.2 | 36.5 | 25.5 | 18.2 | 36.6 |  |
+| DC error trimmed at one end of the temperature range, run at the other, 5 samples | at most 2 % | 0.54 % | 0.72 % | 0.25 % |  |  |  | 0.70 / 0.83 / 0.47 % (C) |
+| VAUX current with VIN held at 0 V | at most 100 uA | 25.4 | 18.1 | 36.4 | 25.5 | 18.2 | 36.6 |  |
 | VOUT above VIN, VAUX first | at most 0.3 V | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |  |
-| VIN up to VOUT within 2 %, VAUX first | at most 400 us | 309 | 360 | 241 | 287 | 385 | 225 |  |
-| trim code after VAUX first, against code 16 | at most 1 code | 1 | 1 | 0 | 0 | 1 | 0 |  |
+| VIN up to VOUT within 2 %, VAUX first | at most 400 us | 179 | 204 | 153 |  |  |  |  |
+| trim code after VAUX first, against code 16 | at most 1 code | 0 | 0 | 0 |  |  |  |  |
 | VOUT above VIN in VIN dips, 0 and 10 mA, 1 and 10 us edges | at most 0.3 V | 0.20 | 0.15 | 0.24 | 0.20 | 0.17 | 0.24 |  |
-| return within 2 % after a VIN dip | at most 400 us | 310 | 362 | 241 | 287 | 387 | 225 |  |
-| search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0-1 | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 |  |
+| return within 2 % after a VIN dip | at most 400 us | 179 | 206 | 153 |  |  |  |  |
+| search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0 | yes, 0 | yes, 0 |  |  |  |  |
 
-Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows from the release peak down to the last are the project's own checks beside the specification's. Figures marked E come from run E, which added the start-up boost after runs A and B. It has two mismatch samples at slow and fast besides the nominal part, and the nominal part alone at tt, so the DC error there is the worst of those runs, and the start-up is the nominal part's. The schematic cells of those rows are empty until run B is repeated with the boost. The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
+Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows from the release peak down to the last, and the model's trimmed accuracy, are the project's own checks beside the specification's. Run B was made on an earlier revision, before the start-up boost and the trim latch's clock gate, so its cells are empty in the rows that those change (the power-up, the search and the returns after power events). The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
 
 ### Drawn core
 
@@ -177,14 +182,14 @@ The DAC's step grows by 86 % from -40 to 125 C at slow, so a part trimmed cold a
 
 The same bench simulates the whole regulator (pr_reg with the logic) on the same sample: it runs the search, then holds codes 0, 16, 31 and the code found at loads of 0, 1, 10, 25 and 50 mA. model.dc_agree_mv is the worst |model - transistors| on VOUT over those points. The specification holds it to 3 mV at typical, on five mismatch samples.
 
-| figure | tt (A, C) | slow (C) | fast (C) |
+| figure | tt (C) | slow (C) | fast (C) |
 |---|---|---|---|
 | model.dc_agree_mv, 5 samples | 0.08-0.38 | 0.09-0.47 | 0.08-0.19 |
 | the same, the code found at one end of the temperature range run at the other | 0.04-0.18 | 0.04-0.27 | 0.05-0.52 |
 | code found by the search on the transistors | 13-20 | 11-22 | 14-18 |
 | code found by the model's search | 13-19 | 10-21 | 14-17 |
 
-The model's search ends one code below the transistors' in 11 of the 15 samples. The model takes the latch's decision as the sign of the amplifier's own answer in trim mode, which leaves out the latch's own offset and the settling of each trial; which of these moves the code has not been run apart. The comparison is made at the code that the transistors found, so the difference does not enter model.dc_agree_mv.
+On this revision, with the start-up boost and the latch's clock gate, run A gives 0.12-0.45 mV at tt on the same five samples. The rest of this table is run C's. The model's search ends one code below the transistors' in 11 of the 15 samples of run C. The model takes the latch's decision as the sign of the amplifier's own answer in trim mode, which leaves out the latch's own offset and the settling of each trial; which of these moves the code has not been run apart. The comparison is made at the code that the transistors found, so the difference does not enter model.dc_agree_mv.
 
 A planted slip in the DAC (tests/faults/dac_bit3_lines_swapped.patch, bit 3's two lines swapped) moves model.dc_agree_mv to 11.5-11.8 mV over the five samples at tt (run C's model bench on a copy with the patch applied), and the row catches it.
 
@@ -257,9 +262,8 @@ The rejection at 100 kHz is a stretch row and gates nothing. It misses 30 dB at 
 | run | command | what it simulates |
 |---|---|---|
 | A | `signoff run signoff/pufferrail.toml` in `make test` (CI) on this revision | six core leaves from their extracted layouts, the rest from schematic netlists; the mismatch samples that each row names |
-| B | `signoff sim signoff/pufferrail.toml stability loadstep psrr adaptive powerup headroom bias latevaux latch vauxfirst dips --corner tt,slow,fast --schematic --samples 0` on this revision | schematic netlists alone, without mismatch |
-| C | `signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5` on this revision | the model bench on the extracted core leaves, 5 mismatch samples a corner |
+| B | `signoff sim signoff/pufferrail.toml stability loadstep psrr adaptive powerup headroom bias latevaux latch vauxfirst dips --corner tt,slow,fast --schematic --samples 0` on revision 5652eb2, before the start-up boost and the trim latch's clock gate | schematic netlists alone, without mismatch |
+| C | `signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5` on revision 5652eb2, before the start-up boost, the trim latch's clock gate and the split of the model bench | the model bench on the extracted core leaves, 5 mismatch samples a corner |
 | D | `signoff run signoff/pr_core.toml` in `make test` (CI) on this revision | each drawn leaf alone from its extracted layout |
-| E | `signoff sim signoff/pufferrail.toml powerup --corner tt --samples 0`, then `--corner slow` and `--corner fast` with `--samples 2`, on this revision | six core leaves from their extracted layouts, the rest (pr_boost included) from schematic netlists |
 
 Every run uses fixed mismatch seeds, so a rerun on the same revision gives the same figures.
