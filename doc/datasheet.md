@@ -75,7 +75,7 @@ You can bring the supplies up in either order. With VAUX first and VIN held at 0
 
 Note the following when you load the regulator:
 
-- A step from no load to 1 mA with a 1 us edge dips VOUT by 216 mV at typical, 175 mV at slow and 276 mV at fast (bench loadstep on a copy with its step changed to 0 to 1 mA, extracted core, not part of run A). At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
+- A step from no load to 1 mA with a 1 us edge dips VOUT by 216 mV at typical, 175 mV at slow and 276 mV at fast (bench loadstep on a copy with its step changed to 0 to 1 mA, extracted core, on the revision before the start-up boost, not part of run A). At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
 - A load release from 50 to 0.5 mA overshoots by 153 mV at typical, 151 mV at slow and 176 mV at fast (bench loadstep, extracted core, run A), because only the divider and the load discharge VOUT. A current-sink path for load release is not built.
 - There is no over-current limit.
 
