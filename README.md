@@ -57,7 +57,7 @@ CI has 120 minutes for `bash .ci/run`, and the aim is 30 minutes for `make test`
 
 With the rest of the sign-off (about 10 CPU-minutes) the simulations come to about 185 CPU-minutes in place of 300, which is still above 150. Every figure of these benches is the same after the changes to the digits printed, except where the step of the transient moves a sampled time or peak: t_settle_us by up to 0.03 us, the peak of VOUT - VIN at a 10 us VIN edge with no load by 8 mV (dips.pwell_over_drain1_v, where the discharge starts), vaux_search_v by 10 uV, iq_0ma_ua by 0.0001 uA and amp_gain_min_db by 0.0002 dB. The trim bench reads ready_level at 180 us in place of 200 us, which moves it in the sixth decimal. The trim bench was also run side by side at slow and fast on samples 1 and 2: 109 to 173 s a run before, 46 to 77 s after, with the same figures. The noise budget now runs on the nominal part, so its figures are no longer those of sample 1. A larger maximum time step would cut the power-up benches further, but it moves the code that the search finds (at typical, no mismatch, by one code with a 250 ns step), so the benches keep theirs.
 
-The budget is not met. On this revision, with the start-up boost and the trim latch's clock gate in place, the whole of `bash .ci/run` on a fresh clone with an empty HOME took 34.4 minutes on 8 cores and 250 CPU-minutes (user plus system of every process it started, the builds, the flow and both sign-offs included), against 30 minutes and 150 CPU-minutes. A 2-core machine would need about two hours. Most of the excess is in the power-up bench: in that run 4 of its 15 mismatch runs took 630 to 880 s each (tt samples 2 and 4, slow sample 2, fast sample 1), against 130 to 320 s for the others, with only about 15 % more time points, most of them round the release of the loop and the first load step from no load. Both are where FB lies well below REF and the start-up boost conducts, and the earlier figures of the table above were taken before the boost, but the cause of these slow runs has not been run apart.
+The budget is not met. On this revision, with the start-up boost and the trim latch's clock gate in place, the whole of `bash .ci/run` on a fresh clone with an empty HOME took 36.3 minutes on 8 cores and 244 CPU-minutes (user plus system of every process it started, the builds, the flow and both sign-offs included), against 30 minutes and 150 CPU-minutes. A 2-core machine would need about two hours. Most of the excess is in the power-up bench: in that run 3 of its 15 mismatch runs took 540 to 680 s each (tt samples 2 and 4, slow sample 2), against 110 to 260 s for the others, with only 12 to 13 % more time points, most of them round the release of the loop and the first load step from no load. Both are where FB lies well below REF and the start-up boost conducts, and the earlier figures of the table above were taken before the boost, but the cause of these slow runs has not been run apart.
 
 `signoff` is the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every package that the project imports is served by PyPI, so none is replaced.
 

@@ -75,8 +75,8 @@ You can bring the supplies up in either order. With VAUX first and VIN held at 0
 
 Note the following when you load the regulator:
 
-- A step from no load to 1 mA with a 1 us edge dips VOUT by 216 mV at typical, 175 mV at slow and 276 mV at fast (bench loadstep on a copy with its step changed to 0 to 1 mA, extracted core, on the revision before the start-up boost, not part of run A). At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
-- A load release from 50 to 0.5 mA overshoots by 153 mV at typical, 151 mV at slow and 176 mV at fast (bench loadstep, extracted core, run A), because only the divider and the load discharge VOUT. A current-sink path for load release is not built.
+- A step from no load to 1 mA with a 1 us edge dips VOUT by 218 mV at typical, 176 mV at slow and 280 mV at fast, and VOUT then peaks at 1.243 V, 1.229 V and 1.261 V as the loop and the start-up boost catch up (the first step of the power-up bench's load staircase, extracted core, run A). At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
+- A load release from 50 to 0.5 mA overshoots by 153 mV at typical, 151 mV at slow and 176 mV at fast (bench loadstep, extracted core, run A), because only the divider and the load discharge VOUT. A current-sink path for load release is not in this revision.
 - There is no over-current limit.
 
 ## Electrical characteristics
