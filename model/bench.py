@@ -274,18 +274,17 @@ def main(argv=None):
     }
     record = {}
 
-    # run the transistors on this sample, and the parts of the spread
+    # run the transistors on this sample
     if mode in ("whole", "agreement"):
         found, kept = agreement(place, own, other, nominal, whole)
         figures |= found
         record |= kept
+
+    # run the parts of the spread and budget the output noise
     if mode in ("whole", "spread"):
         found, kept = spread_of_parts(place, own, other, nominal)
         figures |= found
         record |= kept
-
-    # budget the output noise
-    if mode in ("whole", "spread"):
         figures |= noise.budget(place.work / "noise", place.header, place.netlist, place.root)
 
     for name, value in figures.items():
