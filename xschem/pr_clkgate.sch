@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Trim latch clock gate} -400 -460 0 0 0.5 0.5 {}
+T {Written by scripts/pr_clkgate_sch.py} -400 -420 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=CLK}
