@@ -28,9 +28,9 @@ vload  VOUT vload 0
 iload  vload 0 pwl(0 0 450u 0 451u 1m 510u 1m 511u 10m 570u 10m 571u 25m 630u 25m 631u 50m)
 cready READY 0 5f
 
-* solve with KLU
-* It takes about two thirds of the time of the default sparse solver on this netlist.
-.option klu
+* solve with the default sparse solver
+* KLU reuses its first pivot order, and with some mismatch draws Newton then needs four times the
+* iterations during the trim search and after the first load step (doc/failures/klu-stale-pivots.md).
 
 .control
 set wr_singlescale
