@@ -23,6 +23,11 @@ iprobe 0 xdut.pg dc 0 ac 1
 * It takes about two thirds of the time of the default sparse solver on this netlist.
 .option klu
 
+* go straight to gmin stepping for every operating point
+* Newton from the device defaults fails on this open loop at every trial and every sweep point,
+* so the direct attempt only costs iterations. The points found are the same.
+.option noopiter
+
 .control
 set margin_min = 10
 set gain_min = 1000
@@ -43,10 +48,19 @@ foreach load 0 10m 50m
     let mid = ($low + $high) / 2
     alter vsense_src dc = $&mid
     op
+    set low_before = "$low"
+    set high_before = "$high"
     if v(VOUT) > $&mid
       set low = "$&mid"
     else
       set high = "$&mid"
+    end
+
+    * stop once a trial leaves both bounds as they were
+    * The bounds are kept to six digits, so from then on every trial repeats the same operating
+    * point and the same decision, and the level found is the one that all 22 trials give.
+    if ($low eq $low_before) and ($high eq $high_before)
+      break
     end
   end
   let vs0 = ($low + $high) / 2
