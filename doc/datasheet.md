@@ -250,7 +250,7 @@ The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. s
 |---|---|
 | planted fault with C1 across the lower divider resistor | a listed miss: the least phase margin is still 57.4 degrees at fast on the drawn core, so no row catches the slip |
 | p-well and deep n-well junctions of pr_pass and pr_rep | not in the netlist, because the kit's level-3 diode models lose current under reverse bias in ngspice 45 (doc/failures/well-diode-models.md). The supply-order and dip rows read VOUT - VIN against 0.3 V instead of a junction current |
-| search against known offsets (`make dr4`) | the full 65-offset sweep has not been rerun since the latch's clock gate; at 12 offsets a corner at slow and fast the search ends on the best code or one below it (doc/failures/trim-latch-reset-kick.md) |
+| search against known offsets (`make dr4`) | over the 65 offsets from -8 to +8 LSB the search ends on the best code at 42 at slow and 35 at fast, and one code below it at the others (drawn core, no mismatch, revision 1bf3eae; doc/failures/trim-latch-reset-kick.md) |
 | amplifier gain and headroom at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (rows ea_gain_low_supply and amp_headroom_low_supply) | 34.5 dB against 44 dB and 0.067 V against 0.2 V; not mended after three attempts (doc/failures/ea-low-supply-headroom.md) |
 | layout of pr_boost | not drawn; simulated from its schematic |
 | release path, over-current limit and fast wake from no load | not in this revision (doc/design_review.rst, N1 to N4) |

@@ -29,4 +29,4 @@ The testbench now enters the offset through a bank of 0.42/20 devices, each half
 | -3 | 2 | 1 | 0 |
 | -2.5 | 1 | 0 | 0 |
 
-With both changes, the same testbench at 12 of the 65 offsets of `make dr4` at slow and at fast (-8, -7.25, -6, -4, -2.25, -2, 0, 2, 3.75, 4, 6 and 8 LSB) ends on the best code at 18 of the 24 points and one code below it at the other six (+6 and +8 LSB at slow, +2, +4, +6 and +8 LSB at fast). The full 65-step sweep has not been rerun since.
+With both changes, the same testbench at 12 of the 65 offsets of `make dr4` at slow and at fast (-8, -7.25, -6, -4, -2.25, -2, 0, 2, 3.75, 4, 6 and 8 LSB) ends on the best code at 18 of the 24 points and one code below it at the other six (+6 and +8 LSB at slow, +2, +4, +6 and +8 LSB at fast). The full sweep, `make dr4` on revision 1bf3eae (65 offsets from -8 to +8 LSB at slow and at fast, drawn core, no mismatch), ends on the best code at 42 offsets at slow and 35 at fast and one code below it at the others; none ends above it or further away.
