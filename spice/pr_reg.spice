@@ -22,9 +22,10 @@ xlsmode VIN VAUX VSS TRIM_MODE GOODB TM   TMB   pr_ls
 xlseq   VIN VAUX VSS EQ        GOODB EQA  EQAB  pr_ls
 xlsclk  VIN VAUX VSS LCLK      GOODB CLKA CLKAB pr_ls
 
-* hold the trim latch in reset while EA and DIO are shorted
+* hold the trim latch in reset while EA and DIO are shorted, and outside trim
 * Its reset edge then always falls inside the short, and only the evaluation edge lands on a trial.
-xclkgate VIN VSS CLK EQ LCLK pr_clkgate
+* In regulation neither the clock's shifter nor the latch switches, so CLK does not reach VOUT.
+xclkgate VIN VSS CLK EQ TRIM_MODE LCLK pr_clkgate
 
 .ends pr_ctl
 

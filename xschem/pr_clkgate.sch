@@ -10,8 +10,10 @@ C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=CLK}
 C {devices/ipin.sym} -400 -320 0 0 {name=p4 lab=EQ}
-C {devices/opin.sym} -400 -300 0 0 {name=p5 lab=LCLK}
-T {LCLK = CLK or EQ: the latch stays in reset while EA and DIO are shorted, so its reset edge never lands on a trial} 0 -460 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p5 lab=TRIM_MODE}
+C {devices/opin.sym} -400 -280 0 0 {name=p6 lab=LCLK}
+T {LCLK = CLK or EQ or not TRIM_MODE: the latch stays in reset while EA and DIO are shorted, so its reset edge never lands on a trial,} 0 -480 0 0 0.25 0.25 {}
+T {and it stays in reset outside trim, so the clock's shifter and the latch are still in regulation} 0 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=lM1d lab=VIN}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=lM1g lab=CLK}
@@ -41,9 +43,20 @@ C {devices/lab_pin.sym} 580 -160 0 0 {name=lM5g lab=NORB}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=lM5s lab=LCLK}
 C {devices/lab_pin.sym} 620 -160 0 0 {name=lM5b lab=VIN}
 T {as pr_drv's output stage, into the shifter} 540 -115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=lM6d lab=LCLK}
-C {devices/lab_pin.sym} 580 0 0 0 {name=lM6g lab=NORB}
-C {devices/lab_pin.sym} 620 30 0 0 {name=lM6s lab=VSS}
-C {devices/lab_pin.sym} 620 0 0 0 {name=lM6b lab=VSS}
-T {minimum} 540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -190 0 0 {name=lM6d lab=VIN}
+C {devices/lab_pin.sym} 880 -160 0 0 {name=lM6g lab=TRIM_MODE}
+C {devices/lab_pin.sym} 920 -130 0 0 {name=lM6s lab=LCLK}
+C {devices/lab_pin.sym} 920 -160 0 0 {name=lM6b lab=VIN}
+T {as M5} 840 -115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=lM7d lab=LCLK}
+C {devices/lab_pin.sym} 580 0 0 0 {name=lM7g lab=NORB}
+C {devices/lab_pin.sym} 620 30 0 0 {name=lM7s lab=MIDN}
+C {devices/lab_pin.sym} 620 0 0 0 {name=lM7b lab=VSS}
+T {series pair, twice minimum for the evaluation edge} 540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 110 0 0 {name=lM8d lab=MIDN}
+C {devices/lab_pin.sym} 580 140 0 0 {name=lM8g lab=TRIM_MODE}
+C {devices/lab_pin.sym} 620 170 0 0 {name=lM8s lab=VSS}
+C {devices/lab_pin.sym} 620 140 0 0 {name=lM8b lab=VSS}
