@@ -14,3 +14,5 @@ The second state of the balance deck is likely the sink loop: in that deck the d
 ## Fix
 
 None in this revision. The path is listed as open (pr_release on signoff/pending). Before it returns, the balance and headroom decks need an operating point with the sink's gate held inside the window, or the path's high-impedance nodes (the detector's output Y and the sink gate) need a defined level at DC, and the three missed rows need the attempts named in their own notes.
+
+A later attempt to mend the operating points, with 16 tries on the balance deck, is in release-operating-point.md. Holding the sink gate in that deck lets it converge, but the model's transistor deck, the stability sweep and the headroom bench still fall through to transient operating points or run twice as long, so the path stays out.
