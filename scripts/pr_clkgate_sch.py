@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes xschem/pr_clkgate.sch, the trim latch's clock gate (a NOR2 and a NAND2)."""
+"""Writes xschem/pr_clkgate.sch, the trim latch's clock gate (a NOR3 and two inverters)."""
 
 import pathlib
 
@@ -32,15 +32,17 @@ def schematic():
              "C {devices/ipin.sym} -400 -300 0 0 {name=p5 lab=TRIM_MODE}",
              "C {devices/opin.sym} -400 -280 0 0 {name=p6 lab=LCLK}",
              "T {LCLK = CLK or EQ or not TRIM_MODE: the latch stays in reset while EA and DIO are shorted, so its reset edge never lands on a trial,} 0 -480 0 0 0.25 0.25 {}",
-             "T {and it stays in reset outside trim, so the clock's shifter and the latch are still in regulation} 0 -460 0 0 0.25 0.25 {}"]
-    lines += device("pfet_01v8", "M1", 0, -300, 1.68, "MID", "CLK", "VIN", "VIN", "series pair, twice the inverter's PMOS")
-    lines += device("pfet_01v8", "M2", 0, -160, 1.68, "NORB", "EQ", "MID", "VIN", "")
-    lines += device("nfet_01v8", "M3", 0, 0, 0.42, "NORB", "CLK", "VSS", "VSS", "minimum")
-    lines += device("nfet_01v8", "M4", 300, 0, 0.42, "NORB", "EQ", "VSS", "VSS", "minimum")
-    lines += device("pfet_01v8", "M5", 600, -160, 1, "LCLK", "NORB", "VIN", "VIN", "as pr_drv's output stage, into the shifter")
-    lines += device("pfet_01v8", "M6", 900, -160, 1, "LCLK", "TRIM_MODE", "VIN", "VIN", "as M5")
-    lines += device("nfet_01v8", "M7", 600, 0, 0.84, "LCLK", "NORB", "MIDN", "VSS", "series pair, twice minimum for the evaluation edge")
-    lines += device("nfet_01v8", "M8", 600, 140, 0.84, "MIDN", "TRIM_MODE", "VSS", "VSS", "")
+             "T {and it stays in reset outside trim, where TMB holds NORB low and CLK only moves the gates of M1 and M4} 0 -460 0 0 0.25 0.25 {}"]
+    lines += device("pfet_01v8", "M1", 0, -440, 2.52, "MID1", "CLK", "VIN", "VIN", "three in series, three times the inverter's PMOS")
+    lines += device("pfet_01v8", "M2", 0, -300, 2.52, "MID2", "EQ", "MID1", "VIN", "")
+    lines += device("pfet_01v8", "M3", 0, -160, 2.52, "NORB", "TMB", "MID2", "VIN", "CLK at the top, so outside trim the stack's nodes stay at VIN")
+    lines += device("nfet_01v8", "M4", 0, 0, 0.42, "NORB", "CLK", "VSS", "VSS", "minimum")
+    lines += device("nfet_01v8", "M5", 300, 0, 0.42, "NORB", "EQ", "VSS", "VSS", "minimum")
+    lines += device("nfet_01v8", "M6", 600, 0, 0.42, "NORB", "TMB", "VSS", "VSS", "minimum")
+    lines += device("pfet_01v8", "M7", 900, -160, 0.84, "TMB", "TRIM_MODE", "VIN", "VIN", "static, minimum inverter")
+    lines += device("nfet_01v8", "M8", 900, 0, 0.42, "TMB", "TRIM_MODE", "VSS", "VSS", "minimum")
+    lines += device("pfet_01v8", "M9", 1200, -160, 1, "LCLK", "NORB", "VIN", "VIN", "as pr_drv's output stage, into the shifter")
+    lines += device("nfet_01v8", "M10", 1200, 0, 0.42, "LCLK", "NORB", "VSS", "VSS", "minimum")
     return "\n".join(lines) + "\n"
 
 

@@ -8,16 +8,18 @@ The gate was added to hold the latch in reset while EA and DIO are shorted (trim
 
 ## Fix
 
-pr_clkgate takes TRIM_MODE as well and gives LCLK = CLK or EQ or not TRIM_MODE, a NOR2 followed by a NAND2 in place of the inverter. Outside trim the latch is held in reset, as it is while power is not good, and its shifter is static. During trim nothing changes.
+pr_clkgate takes TRIM_MODE as well and gives LCLK = CLK or EQ or not TRIM_MODE. Outside trim the latch is held in reset, as it is while power is not good, and its shifter is static. During trim nothing changes.
 
-| figure | before | after |
-|---|---|---|
-| power-up at typical, no mismatch: quiescent current at no load | 31.387 uA | 31.362 uA |
-| power-up at typical: time points | 30 264 | 25 844 |
-| dips at slow, no load, 1 us edge: time points | 49 511 | 42 679 |
-| dips at slow, 10 mA, 1 us edge: time points | 27 293 | 22 542 |
+The first form (a NOR2 of CLK and EQ followed by a NAND2 with TRIM_MODE) still let the NOR2's output follow CLK in regulation, and its switching current on VIN went on kicking VOUT. The gate is now a NOR3 of CLK, EQ and TMB (TRIM_MODE inverted) followed by an inverter. Outside trim TMB holds the NOR3's output low, and CLK sits at the top of the PMOS stack, so the stack's inner nodes stay at VIN and CLK moves only two gates.
 
-Every other figure of the two testbenches is the same to four digits or better (dips return time 201.918 against 201.915 us, VOUT levels unchanged).
+| figure | before | NOR2 and NAND2 | NOR3 |
+|---|---|---|---|
+| power-up at typical, no mismatch: quiescent current at no load | 31.387 uA | 31.362 uA | 31.360 uA |
+| power-up at typical: time points | 30 264 | 25 844 | 23 801 |
+| dips at slow, no load, 1 us edge: time points | 49 511 | 42 679 | 36 807 |
+| dips at slow, 10 mA, 1 us edge: time points | 27 293 | 22 542 | 22 075 |
+
+The other figures of the two testbenches move in the fourth digit or less (dips return time at slow, no load, 1 us edge 201.918 us before and 201.914 us after, VOUT levels unchanged), except the peak of VOUT - VIN in a 10 us dip at no load, which moves from -0.1434 V to -0.1484 V because it is sampled where the time steps differ. The added devices shift the order of the mismatch draws, so the mismatch samples are new draws after each change, and the trim testbench at typical (samples 1 and 2) still ends within one code of the best.
 
 ## Runs
 
