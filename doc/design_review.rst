@@ -30,7 +30,7 @@ The plan was reviewed three times before the circuits it describes existed: once
    * - DR4
      - The search reads the previous trial, and a decision can depend on the one before.
      - high
-     - In trim the buffer gate is cut from EA, an equalize switch shorts EA to DIO for the first clock of each bit, the tail is 4 uA, and each bit takes two clocks. The latch is a StrongARM that resets on every clock and holds its decision in an SR latch. The first cut's latch had a stable "done" state that needed no decision, so it once kept the equalize-phase result with 118 mV at its input (doc/failures/latch-decision.md). pr_clkgate holds the latch in reset for the whole equalize clock, so its reset edge, which kicked EA 141 mV down and DIO 20 mV, never lands on a trial (doc/failures/trim-latch-reset-kick.md).
+     - In trim the buffer gate is cut from EA, an equalize switch shorts EA to DIO for the first clock of each bit, the tail is 4 uA, and each bit takes two clocks. The latch is a StrongARM that resets on every clock and holds its decision in an SR latch. The first cut's latch had a stable "done" state that needed no decision, so it once kept the equalize-phase result with 118 mV at its input (doc/failures/latch-decision.md). pr_clkgate holds the latch in reset for the whole equalize clock, so its reset edge, which kicked EA 141 mV down and DIO 20 mV, never lands on a trial (doc/failures/trim-latch-reset-kick.md). Outside trim the gate holds the latch in reset as well, so CLK switches neither the latch nor its shifter in regulation (doc/failures/latch-clock-in-regulation.md).
      - Bench ``trim`` (search, then a DC offset sweep at codes 0, 16 and 31 and in a window round the code found, widened while the best code sits at its edge, 10 mismatch samples a corner): row ``trim_code_error`` (at most 1 code), drawn core: 0 to 1 at every corner. The known-offset run enters an offset through a bank of 0.42/20 devices, the narrow device of a DAC unit, each half an LSB, and a two-device string for the quarter step, switched onto EA or DIO (benches/dr4_offset.spice), drawn core, no mismatch. Before the clock gate, with two wide offset devices in place of the bank, ``make dr4`` (-8 to +8 LSB in quarter steps, 65 steps a corner) ended one to three codes above the best at slow from -8 to -2.25 LSB, and two above at fast at -7.25 LSB. The wide devices read about 15 % larger in trim than in the normal-mode sweep, which made up most of the rest. With the gate and the bank, 12 of the 65 offsets at slow and at fast (``signoff sim review/review.toml dr4 --corner slow,fast --samples 0`` at -8, -7.25, -6, -4, -2.25, -2, 0, 2, 3.75, 4, 6 and 8 LSB) end on the best code at 18 points and one code below it at 6. The full sweep (``make dr4``, 65 steps at slow and at fast, on revision 1bf3eae) ends on the best code at 42 of 65 steps at slow and 35 at fast, and one code below it at the rest (23 and 30); none is further off.
    * - DR4a
      - Why the search so often ends exactly one code below, or above, the best code of the sweep.

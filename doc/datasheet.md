@@ -47,7 +47,7 @@ A follower's output pole moves by more than three decades across load. PufferRai
 | VSS | ground | 0 V | single ground |
 | VOUT | output | 1.2 V, 0-50 mA | pass and replica sources, divider top |
 | REF | input | 0.6 V | reference, loaded only by gates and switches |
-| CLK | input | VIN levels, 100 kHz | latch and search clock |
+| CLK | input | VIN levels, 100 kHz | latch and search clock; outside trim it moves only two gate inputs, and you can keep it running |
 | EN | input | VIN levels | low holds the logic in reset with the pass gate clamped; may be tied to VIN |
 | READY | output | VIN levels | asserted once the trim is done and the loop is closed |
 
@@ -75,7 +75,7 @@ You can bring the supplies up in either order. With VAUX first and VIN held at 0
 
 Note the following when you load the regulator:
 
-- A step from no load to 1 mA with a 1 us edge dips VOUT by 218 mV at typical, 176 mV at slow and 280 mV at fast, and VOUT then peaks at 1.243 V, 1.229 V and 1.261 V as the loop and the start-up boost catch up (the first step of the power-up bench's load staircase, extracted core, run A). At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
+- A step from no load to 1 mA with a 1 us edge dips VOUT by 216 mV at typical, 175 mV at slow and 276 mV at fast, and VOUT then peaks at 1.243 V, 1.229 V and 1.261 V as the loop and the start-up boost catch up (the first step of the power-up bench's load staircase, extracted core, run A). At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
 - A load release from 50 to 0.5 mA overshoots by 153 mV at typical, 151 mV at slow and 176 mV at fast (bench loadstep, extracted core, run A), because only the divider and the load discharge VOUT. A current-sink path for load release is not in this revision.
 - There is no over-current limit.
 
@@ -85,7 +85,7 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 
 | row | limit | tt, extracted (A) | slow, extracted (A) | fast, extracted (A) | tt, schematic (B) | slow, schematic (B) | fast, schematic (B) | model, tt / slow / fast (C) |
 |---|---|---|---|---|---|---|---|---|
-| DC output error after trim, 0-50 mA, 5 samples | at most 2 % | 0.42 % | 0.36 % | 0.56 % |  |  |  | 0.54 / 0.46 / 0.64 % (C) |
+| DC output error after trim, 0-50 mA, 5 samples | at most 2 % | 0.38 % | 0.33 % | 0.51 % |  |  |  | 0.54 / 0.46 / 0.64 % (C) |
 | least phase margin, 14 loads from 0 to 50 mA | at least 45 deg | 64.6 | 68.1 | 60.8 | 63.5 | 67.5 | 59.3 |  |
 | undershoot, 0.5 to 50 mA in 1 us | at most 150 mV | 106 | 102 | 138 | 103 | 95 | 135 |  |
 | quiescent current, no load | at most 50 uA, tt | 31.4 |  |  |  |  |  |  |
@@ -93,16 +93,16 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 | rejection from VIN at 10 kHz, 50 mA | at least 40 dB | 52.9 | 45.7 | 55.5 | 53.6 | 46.3 | 56.2 |  |
 | enable to VOUT within 2 %, search included | at most 400 us | 171 | 202 | 150 |  |  |  |  |
 | VOUT at 10 mA after power-up (function) | 1.176-1.224 V | 1.1978 | 1.1987 | 1.1964 |  |  |  |  |
-| local loop gain through the replica | at most -6 dB | -7.3 | -6.7 | -7.9 | -7.3 | -6.6 | -7.8 |  |
+| local loop gain through the replica | at most -6 dB | -7.3 | -6.8 | -7.9 | -7.3 | -6.6 | -7.8 |  |
 | bias start-up, slow and fast VAUX ramps | at most 50 us | 2.3 | 3.2 | 1.7 | 2.3 | 3.2 | 1.7 |  |
-| worst model - transistors on DC output, codes 0, 16, 31 and found, 0-50 mA, 5 samples | at most 3 mV, tt | 0.12-0.45 (A) | 0.09-0.47 (C) | 0.08-0.19 (C) |  |  |  |  |
-| trimmed accuracy of 2000 model parts, worst (stretch) | at most 2 %, tt | 0.47 % (A) |  |  |  |  |  |  |
+| worst model - transistors on DC output, codes 0, 16, 31 and found, 0-50 mA, 5 samples | at most 3 mV, tt | 0.11-0.21 (A) | 0.09-0.47 (C) | 0.08-0.19 (C) |  |  |  |  |
+| trimmed accuracy of 2000 model parts, worst (stretch) | at most 2 %, tt | 0.57 % (A) |  |  |  |  |  |  |
 | trim logic testbench failures | 0 | 0 (no corners) |  |  |  |  |  |  |
 | trim logic outputs unknown after reset, Icarus | 0 | 0 (no corners) |  |  |  |  |  |  |
 | routed trim logic, worst setup and hold slack, 5 % derate | at least 0 ns | 0.107 (timed at slow and fast) |  |  |  |  |  |  |
 | routed trim logic, DRC, antenna and unrouted nets | 0 | 0 |  |  |  |  |  |  |
-| trimmed amplifier offset, worst of 10 samples (stretch) | at most 1 mV | 0.27 mV |  |  |  |  |  |  |
-| untrimmed amplifier offset, 10 samples (stretch) | reported | 0.10-1.40 mV |  |  |  |  |  |  |
+| trimmed amplifier offset, worst of 10 samples (stretch) | at most 1 mV | 0.32 mV |  |  |  |  |  |  |
+| untrimmed amplifier offset, 10 samples (stretch) | reported | 0.06-1.33 mV |  |  |  |  |  |  |
 | rejection from VIN at 100 kHz, 50 mA (stretch) | at least 30 dB | 33.5 | 26.7 (unmet) | 36.2 | 34.2 | 27.2 (unmet) | 37.0 |  |
 | VOUT peak at release of the loop | at most 1.26 V | 1.199 | 1.200 | 1.198 |  |  |  |  |
 | amplifier headroom beyond saturation | at least 0.2 V | 0.45 | 0.59 | 0.22 | 0.45 | 0.58 | 0.22 |  |
@@ -113,7 +113,7 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 | trim code against the best of the offset sweep, 10 samples | at most 1 code | 0-1 | 0-1 | 0-1 |  |  |  |  |
 | trim code with VAUX late, against code 16 | at most 1 code | 0 | 0 | 0 |  |  |  |  |
 | latch decision at 1 mV, both signs | both right | right | right | right | right | right | right |  |
-| DC error trimmed at one end of the temperature range, run at the other, 5 samples | at most 2 % | 0.54 % | 0.72 % | 0.25 % |  |  |  | 0.70 / 0.83 / 0.47 % (C) |
+| DC error trimmed at one end of the temperature range, run at the other, 5 samples | at most 2 % | 0.51 % | 0.66 % | 0.32 % |  |  |  | 0.70 / 0.83 / 0.47 % (C) |
 | VAUX current with VIN held at 0 V | at most 100 uA | 25.4 | 18.1 | 36.4 | 25.5 | 18.2 | 36.6 |  |
 | VOUT above VIN, VAUX first | at most 0.3 V | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |  |
 | VIN up to VOUT within 2 %, VAUX first | at most 400 us | 179 | 204 | 153 |  |  |  |  |
@@ -189,7 +189,7 @@ The same bench simulates the whole regulator (pr_reg with the logic) on the same
 | code found by the search on the transistors | 13-20 | 11-22 | 14-18 |
 | code found by the model's search | 13-19 | 10-21 | 14-17 |
 
-On this revision, with the start-up boost and the latch's clock gate, run A gives 0.12-0.45 mV at tt on the same five samples. The rest of this table is run C's. The model's search ends one code below the transistors' in 11 of the 15 samples of run C. The model takes the latch's decision as the sign of the amplifier's own answer in trim mode, which leaves out the latch's own offset and the settling of each trial; which of these moves the code has not been run apart. The comparison is made at the code that the transistors found, so the difference does not enter model.dc_agree_mv.
+On this revision, with the start-up boost and the latch's clock gate, run A gives 0.11-0.21 mV at tt on its five samples, which are new draws since the clock gate gained devices. The rest of this table is run C's. The model's search ends one code below the transistors' in 11 of the 15 samples of run C. The model takes the latch's decision as the sign of the amplifier's own answer in trim mode, which leaves out the latch's own offset and the settling of each trial; which of these moves the code has not been run apart. The comparison is made at the code that the transistors found, so the difference does not enter model.dc_agree_mv.
 
 A planted slip in the DAC (tests/faults/dac_bit3_lines_swapped.patch, bit 3's two lines swapped) moves model.dc_agree_mv to 11.5-11.8 mV over the five samples at tt (run C's model bench on a copy with the patch applied), and the row catches it.
 
