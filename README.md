@@ -25,9 +25,9 @@ The follower's output pole moves by more than three decades across load. PufferR
 
 ## Results
 
-doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI on this revision): DC error after trim 0.42 % (limit 2 %), least phase margin 64.6 degrees from 0 to 50 mA, 106 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 374 uA at 50 mA, 52.9 dB rejection from VIN at 10 kHz, and 171 us from enable to VOUT within 2 %, search included (202 us at slow, 150 us at fast).
+doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI on revision c397d2c; later commits change only documents and plots): DC error after trim 0.38 % (limit 2 %), least phase margin 64.6 degrees from 0 to 50 mA, 106 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 374 uA at 50 mA, 52.9 dB rejection from VIN at 10 kHz, and 171 us from enable to VOUT within 2 %, search included (202 us at slow, 150 us at fast).
 
-The sign-off's last line is SIGNOFF OPEN for both configurations, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the amplifier's gain and headroom at ff and 125 C with VIN 1.62 V and VAUX 3.0 V, a crossing that `make crossings` found, kept as two rows of the project's own and unmet after three attempts (doc/failures/ea-low-supply-headroom.md), which is why signoff/pr_core.toml ends OPEN; the layout of the start-up boost; and the release path, over-current limit and fast wake from no load, which are not in this revision. The stretch row at 100 kHz (at least 30 dB) is unmet at slow, with 26.7 dB on the extracted core in the same run, and gates nothing (doc/failures/local-loop.md).
+The sign-off's last line is SIGNOFF OPEN for both configurations, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the amplifier's gain and headroom at ff and 125 C with VIN 1.62 V and VAUX 3.0 V, a crossing that `make crossings` found, kept as two rows of the project's own and unmet after three attempts (doc/failures/ea-low-supply-headroom.md), which is why signoff/pr_core.toml ends OPEN; the layout of the start-up boost; and the release path, over-current limit and fast wake from no load, which are not in this revision (the release path's first cut left several testbenches without an operating point, doc/failures/release-operating-point.md). The stretch row at 100 kHz (at least 30 dB) is unmet at slow, with 26.7 dB on the extracted core in the same run, and gates nothing (doc/failures/local-loop.md).
 
 ![Power-up at typical](doc/plots/powerup_tt.png)
 
@@ -57,7 +57,24 @@ CI has 120 minutes for `bash .ci/run`, and the aim is 30 minutes for `make test`
 
 With the rest of the sign-off (about 10 CPU-minutes) the simulations come to about 185 CPU-minutes in place of 300, which is still above 150. Every figure of these benches is the same after the changes to the digits printed, except where the step of the transient moves a sampled time or peak: t_settle_us by up to 0.03 us, the peak of VOUT - VIN at a 10 us VIN edge with no load by 8 mV (dips.pwell_over_drain1_v, where the discharge starts), vaux_search_v by 10 uV, iq_0ma_ua by 0.0001 uA and amp_gain_min_db by 0.0002 dB. The trim bench reads ready_level at 180 us in place of 200 us, which moves it in the sixth decimal. The trim bench was also run side by side at slow and fast on samples 1 and 2: 109 to 173 s a run before, 46 to 77 s after, with the same figures. The noise budget now runs on the nominal part, so its figures are no longer those of sample 1. A larger maximum time step would cut the power-up benches further, but it moves the code that the search finds (at typical, no mismatch, by one code with a 250 ns step), so the benches keep theirs.
 
-The budget is not met. On this revision, with the start-up boost and the trim latch's clock gate in place, the whole of `bash .ci/run` on a fresh clone with an empty HOME took 36.3 minutes on 8 cores and 244 CPU-minutes (user plus system of every process it started, the builds, the flow and both sign-offs included), against 30 minutes and 150 CPU-minutes. A 2-core machine would need about two hours. Most of the excess is in the power-up bench: in that run 3 of its 15 mismatch runs took 540 to 680 s each (tt samples 2 and 4, slow sample 2), against 110 to 260 s for the others, with only 12 to 13 % more time points, most of them round the release of the loop and the first load step from no load. Both are where FB lies well below REF and the start-up boost conducts, and the earlier figures of the table above were taken before the boost, but the cause of these slow runs has not been run apart.
+Those cuts left the whole of `bash .ci/run` at 36.3 minutes on 8 cores and 244 CPU-minutes (revision cbb6ed2). A second round found where the rest went. KLU made 9 of the 18 power-up runs two to six times slower, because ngspice refactors with KLU's first pivot order and, with some mismatch draws, Newton then needs four times the iterations (doc/failures/klu-stale-pivots.md), so the power-up testbench now uses the default sparse solver. The trim latch's clock ran on in regulation, so every CLK edge kicked VOUT and cut the time step in every long testbench; the clock gate now holds the latch in reset outside trim, as the architecture has it (doc/failures/latch-clock-in-regulation.md). The headroom bisection stops once a trial changes neither bound and goes straight to gmin stepping, and the VAUX-first testbench uses KLU. Headroom gives the same figures to ten digits, and VAUX-first moves only sampled times, currents and peaks, by up to 0.03 us, 4 nA and 3 uV.
+
+The table gives the time of each testbench in the whole sign-off: the sum over its runs of each run's time from start to end, taken from the run folders while 8 runs went side by side, so it stands for CPU time but carries the machine's load. The same revision varies by 15 % or more from one CI run to the next, as the two runs after the changes show.
+
+| testbench | runs | cbb6ed2, min | fac6b87, min | c397d2c, min | what changed |
+|---|---|---|---|---|---|
+| powerup | 18 | 82.0 | 32.5 | 40.8 | sparse solver in place of KLU; latch clock held outside trim |
+| dips | 12 | 40.9 | 40.7 | 35.1 | latch clock held outside trim |
+| trim | 30 | 30.5 | 30.0 | 31.7 | |
+| headroom | 4 | 26.3 | 22.6 | 26.9 | bisection ends when it stops moving, gmin stepping at once |
+| latevaux | 3 | 14.8 | 13.4 | 16.2 | |
+| crosstemp | 15 | 8.7 | 8.7 | 7.7 | |
+| model, and the DAC fault on it | 5 and 5 | 7.4 and 8.1 | 6.6 and 7.4 | 7.4 and 9.0 | |
+| vauxfirst | 3 | 7.1 | 5.1 | 4.2 | KLU |
+| whole `bash .ci/run`, wall | | 36.3 | 27.7 | 30.6 | |
+| whole `bash .ci/run`, user plus system | | 244 | 184 | 198 | |
+
+Revision fac6b87 has the sparse power-up, the first form of the clock gate and the headroom and VAUX-first changes, and c397d2c the final form of the gate, so the two measure nearly the same work. The budget is still not met: about 30 minutes on 8 cores and 185 to 200 CPU-minutes against 30 and 150, so a 2-core machine would need about 100 minutes, inside the 120 that CI allows. What is left is spread over the long transients of the regulator: at no load the dips and late-VAUX runs still take twice the time points of a loaded run after each CLK edge, every point of the headroom sweep is solved from scratch through gmin stepping, and the trim search and its offset sweeps take 30 runs of about a minute each. None of these was cut further here, because each cut found moves a figure that a row judges.
 
 `signoff` is the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every package that the project imports is served by PyPI, so none is replaced.
 

@@ -261,9 +261,9 @@ The rejection at 100 kHz is a stretch row and gates nothing. It misses 30 dB at 
 
 | run | command | what it simulates |
 |---|---|---|
-| A | `signoff run signoff/pufferrail.toml` in `make test` (CI) on this revision | six core leaves from their extracted layouts, the rest from schematic netlists; the mismatch samples that each row names |
+| A | `signoff run signoff/pufferrail.toml` in `make test` (CI) on revision c397d2c, whose later commits change only documents and plots | six core leaves from their extracted layouts, the rest from schematic netlists; the mismatch samples that each row names |
 | B | `signoff sim signoff/pufferrail.toml stability loadstep psrr adaptive powerup headroom bias latevaux latch vauxfirst dips --corner tt,slow,fast --schematic --samples 0` on revision 5652eb2, before the start-up boost and the trim latch's clock gate | schematic netlists alone, without mismatch |
 | C | `signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5` on revision 5652eb2, before the start-up boost, the trim latch's clock gate and the split of the model bench | the model bench on the extracted core leaves, 5 mismatch samples a corner |
-| D | `signoff run signoff/pr_core.toml` in `make test` (CI) on this revision | each drawn leaf alone from its extracted layout |
+| D | `signoff run signoff/pr_core.toml` in `make test` (CI) on revision c397d2c | each drawn leaf alone from its extracted layout |
 
 Every run uses fixed mismatch seeds, so a rerun on the same revision gives the same figures.

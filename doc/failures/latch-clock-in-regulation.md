@@ -1,6 +1,6 @@
 # Trim latch clocked in regulation
 
-The clock gate pr_clkgate gave the latch CLK or EQ, so once the search had ended and EQ stayed low, the clock's level shifter and the StrongARM latch still switched 3 V on every CLK edge. The plan has the latch clock gated off outside trim. In regulation each edge moved VOUT by about 47 uV at no load and 1.5 uV at 10 mA, drew dynamic current from VAUX, and forced the simulator into 20 to 40 ps steps for about 2 ns per edge, so every long testbench in regulation (dips, late VAUX, VAUX first, power-up) spent most of its extra time points on the clock edges.
+The clock gate pr_clkgate gave the latch CLK or EQ, so once the search had ended and EQ stayed low, the clock's level shifter and the StrongARM latch still switched 3 V on every CLK edge. The architecture has the latch clock gated off outside trim. In regulation each edge moved VOUT by about 47 uV at no load and 1.5 uV at 10 mA, drew dynamic current from VAUX, and forced the simulator into 20 to 40 ps steps for about 2 ns per edge, so every long testbench in regulation (dips, late VAUX, VAUX first, power-up) spent most of its extra time points on the clock edges.
 
 ## Cause
 
