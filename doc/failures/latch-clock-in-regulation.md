@@ -21,7 +21,7 @@ The first form (a NOR2 of CLK and EQ followed by a NAND2 with TRIM_MODE) still l
 
 The other figures of the two testbenches move in the fourth digit or less (dips return time at slow, no load, 1 us edge 201.918 us before and 201.914 us after, VOUT levels unchanged), except the peak of VOUT - VIN in a 10 us dip at no load, which moves from -0.1434 V to -0.1484 V because it is sampled where the time steps differ. The added devices shift the order of the mismatch draws, so the mismatch samples are new draws after each change, and the trim testbench at typical (samples 1 and 2) still ends within one code of the best.
 
-The clock edges still cost time points after the change. The dips testbench at slow with no load takes 1.7 times the points of the same run at 10 mA, and most of them still follow the CLK edges; what the edges disturb at no load has not been found.
+The clock edges still cost time points after the change. The dips testbench at slow with no load takes 1.7 times the points of the same run at 10 mA, and with the first form, profiled in 25 us slices, most of them followed the CLK edges (about 80 points an edge). That profile was not repeated on the NOR3, and what the edges disturb at no load has not been found.
 
 ## Runs
 
