@@ -115,28 +115,28 @@ stub [expr {$x_mc - 0.395}] [expr {$cy - 5.18}] $y_x
 stub [expr {$x_mc + 0.395}] [expr {$cy - 5.18}] $y_rd_b
 stub $x_mc [expr {$cy + 5.14}] $y_ea
 
-# tail clamp MCLAMP, 4 fingers of 8/4, ring on VAUX through its left side
+# tail clamp MCLAMP, 8 fingers of 8/4, ring on VAUX through its left side
 # Even strips are the source on SHARE, odd strips the drain on TAIL.
-set x_cl [expr {$x_mc + 1.065 + 3.0 + 9.25}]
+set x_cl [expr {$x_mc + 1.065 + 3.0 + 17.83}]
 set cy [expr {10.0 + 4.835}]
-device pfet_g5v0d10v5 MCLAMP $x_cl $cy 9.25 4.835 w 8 l 4 nf 4 botc 0 viagl 100
+device pfet_g5v0d10v5 MCLAMP $x_cl $cy 17.83 4.835 w 8 l 4 nf 8 botc 0 viagl 100
 set yb [expr {$cy - 4.18}]
-for {set k 0} {$k <= 4} {incr k} {
-    set x [expr {$x_cl + ($k - 2) * 4.29}]
+for {set k 0} {$k <= 8} {incr k} {
+    set x [expr {$x_cl + ($k - 4) * 4.29}]
     if {$k % 2 == 0} {
         stub $x $yb $y_share
     } else {
         stub $x $yb $y_tail
     }
 }
-stub [expr {$x_cl - 9.25}] $cy $y_vaux
-rect metal1 [expr {$x_cl - 8.415}] [expr {$cy + 4.025}] [expr {$x_cl + 8.415}] [expr {$cy + 4.255}]
+stub [expr {$x_cl - 17.83}] $cy $y_vaux
+rect metal1 [expr {$x_cl - 16.995}] [expr {$cy + 4.025}] [expr {$x_cl + 16.995}] [expr {$cy + 4.255}]
 stub $x_cl [expr {$cy + 4.14}] $y_vbp
 
 # buses below the row
-set x_end [expr {$x_cl + 9.6}]
-hbus metal2 $y_tail 0.5 [expr {$x_cl - 4.6}] $x_end
-hbus metal2 $y_share 0.5 3.8 [expr {$x_cl + 8.8}]
+set x_end [expr {$x_cl + 18.2}]
+hbus metal2 $y_tail 0.5 [expr {$x_cl - 13.2}] $x_end
+hbus metal2 $y_share 0.5 3.8 [expr {$x_cl + 17.4}]
 hbus metal2 $y_rd_b 0.5 -1.7 [expr {$x_mc + 0.6}]
 hbus metal2 $y_x 0.5 [expr {1.315 + 5 * 2.63 + 0.2}] [expr {$x_mc - 0.2}]
 hbus metal2 $y_pu 0.5 6.3 [expr {$x_row - 1.7}]

@@ -15,9 +15,9 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# replica, 1.5/0.5, centred on the origin
-box -1.065um -1.56um -1.065um -1.56um
-magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 MR w 1.5 l 0.5 nf 1 botc 0
+# replica, 1.7/0.5, centred on the origin
+box -1.065um -1.66um -1.065um -1.66um
+magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 MR w 1.7 l 0.5 nf 1 botc 0
 
 # tie the body to the source
 rect locali -1.065 -0.5 -0.395 0.5
@@ -32,9 +32,9 @@ rect mcon 4.945 -0.085 5.115 0.085
 
 # ports
 pin VIN metal1 4.885 -0.2 5.175 0.2
-pin RD metal1 0.28 -0.905 0.51 0.595
-pin VOUT metal1 -0.51 -0.905 -0.28 0.595
-pin PG metal1 -0.23 0.755 0.23 0.985
+pin RD metal1 0.28 -1.005 0.51 0.695
+pin VOUT metal1 -0.51 -1.005 -0.28 0.695
+pin PG metal1 -0.23 0.855 0.23 1.085
 
 # check and write
 select top cell

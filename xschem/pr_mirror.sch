@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 20 -680 0 0 {name=l1 lab=VAUX}
 C {devices/lab_pin.sym} -20 -650 0 0 {name=l2 lab=RD}
 C {devices/lab_pin.sym} 20 -620 0 0 {name=l3 lab=X}
 C {devices/lab_pin.sym} 20 -650 0 0 {name=l4 lab=VAUX}
-T {takes 0 to 50 uA, 1/1000 of the load; drain on X, not RD, so that its VSD follows the units'} 50 -660 0 0 0.2 0.2 {}
+T {takes 0 to 49 uA, about 1/1000 of the load; drain on X, not RD, so that its VSD follows the units'} 50 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -520 0 0 {name=MOFF W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -550 0 0 {name=l5 lab=VAUX}
 C {devices/lab_pin.sym} -20 -520 0 0 {name=l6 lab=TMB}
@@ -69,18 +69,18 @@ C {devices/lab_pin.sym} 420 100 0 0 {name=l141 lab=VAUX}
 C {devices/lab_pin.sym} 380 130 0 0 {name=l142 lab=RD}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l143 lab=PU}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l144 lab=VAUX}
-T {seven units: the gate slew for the load step; the 1.5 mm array keeps the local loop near -7 dB} 450 -270 0 0 0.2 0.2 {}
+T {seven units: the gate slew for the load step; the replica ratio keeps the local loop under -6 dB} 450 -270 0 0 0.2 0.2 {}
 
-T {tail share, 1 unit clamped near 3 uA} 1000 -760 0 0 0.3 0.3 {}
+T {tail share, 1 unit clamped near 6 uA} 1000 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -650 0 0 {name=MS W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -680 0 0 {name=l25 lab=VAUX}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l26 lab=RD}
 C {devices/lab_pin.sym} 1020 -620 0 0 {name=l27 lab=SHARE}
 C {devices/lab_pin.sym} 1020 -650 0 0 {name=l28 lab=VAUX}
 T {0.1 % of the load} 1050 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -520 0 0 {name=MCLAMP W=32 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -520 0 0 {name=MCLAMP W=64 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -550 0 0 {name=l29 lab=SHARE}
 C {devices/lab_pin.sym} 980 -520 0 0 {name=l30 lab=VBP}
 C {devices/lab_pin.sym} 1020 -490 0 0 {name=l31 lab=TAIL}
 C {devices/lab_pin.sym} 1020 -520 0 0 {name=l32 lab=VAUX}
-T {8 times the bias diode; its source sits below VAUX, so it limits near 3 uA, reached around 3 mA} 1050 -530 0 0 0.2 0.2 {}
+T {16 times the bias diode; its source sits below VAUX, so it limits near 6 uA, reached around 6 mA; twice the old 3 uA gives the amplifier the gain at 10 kHz for the rejection at 50 mA} 1050 -530 0 0 0.2 0.2 {}

@@ -35,7 +35,7 @@ rbus  PGC PG 20
 cbusc PGC 0 0.5p
 cbusp PG  0 0.5p
 * The pass array stays schematic, so its one device from xschem/pr_pass.sch is placed here.
-xpass VIN PG VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1500 nf=150 ad=217.5 as=220.4 pd=1543.5 ps=1564.08 nrd=0.000193 nrs=0.000193 sa=0 sb=0 sd=0
+xpass VIN PG VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1750 nf=175 ad=255.2 as=255.2 pd=1811.04 ps=1811.04 nrd=0.0001657 nrs=0.0001657 sa=0 sb=0 sd=0
 
 * hold VOUT on the decoupling at no load, where the divider draws 10 uA
 cload VOUT vout_esr 2n

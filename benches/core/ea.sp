@@ -25,7 +25,7 @@ req   low_src  EQ  10k
 xea   VAUX 0 REF FB VBP TM TMB EQ TAIL EA DIO pr_ea
 xbuf  VAUX 0 EA DIO VBP TM TMB PG pr_buf
 * The pass array stays schematic, so its one device from xschem/pr_pass.sch is placed here.
-xpass VIN PG VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1500 nf=150 ad=217.5 as=220.4 pd=1543.5 ps=1564.08 nrd=0.000193 nrs=0.000193 sa=0 sb=0 sd=0
+xpass VIN PG VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1750 nf=175 ad=255.2 as=255.2 pd=1811.04 ps=1811.04 nrd=0.0001657 nrs=0.0001657 sa=0 sb=0 sd=0
 cbus  PG 0 1p
 
 * load the output and divide it back to FB
@@ -39,7 +39,7 @@ vfb_src fb_src 0  0.6
 rfb     fb_src FB 1e12
 
 * copy the mirror's tail and buffer shares from the replica current in irep
-* Unit 10/1 devices as in pr_mirror. The tail share runs through the 32/4 clamp on VBP.
+* Unit 10/1 devices as in pr_mirror. The tail share runs through the 64/4 clamp on VBP.
 xunit RD RD VAUX VAUX sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 irep  RD 0 10n
 xpu1  PG RD VAUX VAUX sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
@@ -47,7 +47,7 @@ xpu2  PG RD VAUX VAUX sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 p
 xpu3  PG RD VAUX VAUX sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 xpu4  PG RD VAUX VAUX sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 xshare SHARE RD VAUX VAUX sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-xclamp TAIL_SENSE VBP SHARE VAUX sky130_fd_pr__pfet_g5v0d10v5 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0
+xclamp TAIL_SENSE VBP SHARE VAUX sky130_fd_pr__pfet_g5v0d10v5 W=64 L=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0
 vtail_sense TAIL_SENSE TAIL 0
 
 .nodeset v(PG)=1.9 v(VOUT)=1.2 v(FB)=0.6 v(FBD)=0.6
@@ -57,7 +57,7 @@ set num_threads=1
 save EA DIO TAIL FB PG VOUT vtail_sense#branch
 
 * take each load's operating point in the closed loop, then the gain of a 100 uV step in FB
-* The replica carries 0.1 % of the pass current, the load plus the divider's 10 uA.
+* The replica carries 1.7/1750 of the pass current, the load plus the divider's 10 uA.
 * Vectors made before the first analysis sit in the constant plot, so they outlive each op.
 let loads = vector(3)
 let loads[1] = 10m
@@ -72,7 +72,7 @@ let ea_up = vector(3)
 let ea_down = vector(3)
 let index = 0
 while index < 3
-  let replica = (loads[index] + 10u) * 1e-3
+  let replica = (loads[index] + 10u) * 1.7 / 1750
   alter iload dc = loads[index]
   alter irep dc = replica
   alter rloop = 1

@@ -44,14 +44,14 @@ xmirror VAUX RD VBP TMB PU TAIL EA pr_mirror
 vgate_src PGS 0 2.0
 vout_src  VOUT 0 1.2
 * The pass array stays schematic, so its one device from xschem/pr_pass.sch is placed here.
-xpass VIN PGS VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1500 nf=150 ad=217.5 as=220.4 pd=1543.5 ps=1564.08 nrd=0.000193 nrs=0.000193 sa=0 sb=0 sd=0
+xpass VIN PGS VOUT VOUT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1750 nf=175 ad=255.2 as=255.2 pd=1811.04 ps=1811.04 nrd=0.0001657 nrs=0.0001657 sa=0 sb=0 sd=0
 
 .control
 set num_threads=1
 save RD PU EA xmirror.x vpu_src#branch vsense#branch vin_src#branch
 
 * find the gate level of each load by bisection
-* The replica carries 1/1000 of the pass current, so 1, 10 and 50 uA stand for 1, 10 and 50 mA.
+* The replica carries 1.7/1750 of the pass current, so 1, 10 and 50 uA stand for about 1, 10 and 50 mA.
 * Vectors made before the first analysis sit in the constant plot, so they outlive each op.
 let replica = vector(3)
 let replica[0] = 1u
@@ -72,7 +72,7 @@ while index < 3
     let middle = (bounds[0] + bounds[1]) / 2
     alter vgate_src dc = middle
     op
-    if -i(vin_src) > replica[index] * 1000
+    if -i(vin_src) > replica[index] * 1750 / 1.7
       let bounds[1] = middle
     else
       let bounds[0] = middle

@@ -1,6 +1,6 @@
 # Amplifier ceiling at ff, 125 C, VIN 1.62 V and VAUX 3.0 V
 
-At the crossing of fast, hot transistors with the lowest supplies the amplifier's gain at 50 mA falls to 34.5 dB (row ea_gain_low_supply, at least 44 dB), and the FB-side input device has only 0.067 V beyond saturation (row amp_headroom_low_supply, at least 0.2 V). At the fast corner itself, with VIN 1.98 V and VAUX 3.6 V, the same figures are 46.4 dB and 0.217 V. The rows stand on signoff/pending.
+At the crossing of fast, hot transistors with the lowest supplies the amplifier's gain at 50 mA fell to 34.5 dB with the 1.5 mm pass array (row ea_gain_low_supply, at least 44 dB), and the FB-side input device had only 0.067 V beyond saturation (row amp_headroom_low_supply, at least 0.2 V). At the fast corner itself, with VIN 1.98 V and VAUX 3.6 V, the same figures were 46.4 dB and 0.217 V. The 1.75 mm array (doc/failures/rejection-hot-low-vin.md) lowers PG at 50 mA and brings the crossing to 43.5 dB and 0.114 V, still short of both rows, which stand on signoff/pending. The attempts below were made with the 1.5 mm array.
 
 ## Cause
 
@@ -20,7 +20,7 @@ A smaller W/L of the input pair only moves it towards strong inversion, so its V
 
 ## Remaining options
 
-The ceiling can be lifted by a folded-cascode output, so that the input pair's drain no longer sits at EA, or PG can be lowered at full load by a wider pass array. Both change blocks beyond the amplifier and the buffer and need a new stability and undershoot budget.
+The ceiling can be lifted by a folded-cascode output, so that the input pair's drain no longer sits at EA, or PG can be lowered further at full load by a wider pass array. A folded cascode changes the amplifier and needs a new stability and undershoot budget, and an array wider than 1.75 mm pushes the local loop through the replica past -6 dB.
 
 ## Runs
 
