@@ -15,6 +15,10 @@ iload VOUT 0 0
 * keep the sparse solver, since KLU breaks .noise
 .option sparse
 
+* let Newton run longer before gmin stepping
+* At slow and 10 mA the default 100 iterations fell through gmin and source stepping to a transient op.
+.option itl1=1000
+
 .control
 set num_threads=1
 
