@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before the circuits it describes existed: once before the first cut (the DR findings, with a second reading of that plan as S1 and S2), once before the core was drawn (R1 to R5) and once before the modes beyond the specification (N1 to N4). Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Figures marked "drawn core" come from ``signoff run signoff/pufferrail.toml`` (or ``signoff sim`` where a row says so) on this revision with the six core leaves simulated from their extracted layouts and the rest from the schematic netlists. Figures marked "schematic" come from the same benches on the schematic netlists alone. Figures marked "model" come from ``signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5`` on this revision (run C of doc/datasheet.md).
+The plan was reviewed three times before the circuits it describes existed: once before the first cut (the DR findings, with a second reading of that plan as S1 and S2), once before the core was drawn (R1 to R5) and once before the modes beyond the specification (N1 to N4). H1 and H2 are cases at 125 C that the corners of the specification do not reach, slow and typical transistors hot and VIN 1.62 V hot, kept as rows of the project's own. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Figures marked "drawn core" come from ``signoff run signoff/pufferrail.toml`` (or ``signoff sim`` where a row says so) on this revision with the six core leaves simulated from their extracted layouts and the rest from the schematic netlists. Figures marked "schematic" come from the same benches on the schematic netlists alone. Figures marked "model" come from ``signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5`` on this revision (run C of doc/datasheet.md).
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed three times before the circuits it describes existed: once
      - Fast corner, 10-50 mA: low PMOS thresholds push the EA level the loop needs above the amplifier's ceiling, and the FB-side input device leaves saturation.
      - high
      - The input pair's n-well is on VAUX, which lifts the tail node and the ceiling. The follower sits in its own n-well on PG (doc/failures/buffer-body-effect.md) and is 400/1, whose VSG keeps EA low enough at 50 mA (doc/failures/headroom-net-measure.md).
-     - Bench ``headroom`` at every corner, at 0, 10 and 50 mA, with the loop opened at the divider top. VSD is v(TAIL) - v(EA), and saturation is where the gain from FB to EA, from small DC steps, has halved. Row ``amp_headroom`` (at least 0.2 V), drawn core: 0.449 V typical, 0.586 V slow, 0.217 V fast (at 50 mA). The amplifier's DC gain there is 47.3 to 49.5 dB.
+     - Bench ``headroom`` at every corner, at 0, 10 and 50 mA, with the loop opened at the divider top. VSD is v(TAIL) - v(EA), and saturation is where the gain from FB to EA, from small DC steps, has halved. Row ``amp_headroom`` (at least 0.2 V), drawn core: 0.493 V typical, 0.631 V slow, 0.264 V fast (at 50 mA). The amplifier's DC gain there is 47.3 to 50.0 dB.
    * - DR2
      - Pass gate capacitance counted twice drops the gate pole and the margin at 5 mA.
      - high
      - The wire load on PG in pr_reg.spice is only the gate bus (20 ohm with 0.5 pF at each end). The array's capacitance comes from its own device model.
-     - Bench ``headroom`` prints the array's cgg from ``.op`` and the whole PG node's capacitance from its admittance at 100 MHz. With the 1.5 mm array, drawn core: cgg 0.9 to 1.4 pF, PG node 2.5 to 3.6 pF over the three loads and corners.
+     - Bench ``headroom`` prints the array's cgg from ``.op`` and the whole PG node's capacitance from its admittance at 100 MHz. With the 1.75 mm array, drawn core: cgg 1.0 to 1.6 pF, PG node 2.8 to 3.9 pF over the three loads and corners.
    * - DR3
      - Phase margin at 2-5 mA, where the pass enters moderate inversion and crossover approaches the output pole.
      - high
-     - Tail share of one unit (0.1 % of the load) clamped near 3 uA, fixed 20 uA pull-up, buffer share of seven units, Cc = 4.4 pF with the buffer gate in C_EA, C1 = 5 pF. Cc grew from 3 pF when the trim DAC's larger units loaded DIO (doc/failures/dac-load-phase-margin.md).
-     - Bench ``stability`` at every corner sweeps 14 loads and prints phase margin, crossover and gain margin at each. Row ``phase_margin``, drawn core: least 64.6 degrees typical, 68.1 slow and 60.9 fast, each at no load, where the crossover is 3.9 to 6.4 kHz. From 2 to 5 mA the margin is 80 to 88 degrees.
+     - Tail share of one unit (about 0.1 % of the load) clamped near 6 uA, fixed 20 uA pull-up, buffer share of seven units, Cc = 4.4 pF with the buffer gate in C_EA, C1 = 5 pF. Cc grew from 3 pF when the trim DAC's larger units loaded DIO (doc/failures/dac-load-phase-margin.md).
+     - Bench ``stability`` at every corner sweeps 14 loads and prints phase margin, crossover and gain margin at each. Row ``phase_margin``, drawn core: least 64.9 degrees typical, 68.2 slow and 61.5 fast, each at no load, where the crossover is 3.8 to 6.1 kHz. From 2 to 5 mA the margin is 81 to 90 degrees.
    * - DR4
      - The search reads the previous trial, and a decision can depend on the one before.
      - high
@@ -65,8 +65,8 @@ The plan was reviewed three times before the circuits it describes existed: once
    * - R1
      - With pr_ea drawn, the headroom bench read device internals that extraction renumbers, so amp_headroom would go void; the follower's n-well adds about 0.15 pF to PG against thin undershoot margin.
      - high
-     - Headroom comes from nets only (DR1). The undershoot margin was won on the schematic first: the array is halved to 1.5 mm and the buffer share is seven units (doc/failures/local-loop.md), so the PG node is 2.5 to 3.6 pF with the drawn buffer against 4.4 to 5.5 pF before.
-     - Rows ``amp_headroom`` and ``undershoot`` at every corner with the layout keys in place. Undershoot, drawn core: 106 mV typical, 102 mV slow, 138 mV fast (limit 150 mV), against 103, 95 and 135 mV on the schematic. The local loop (row ``adaptive_loop``, -6 dB): -7.32 dB typical, -6.76 dB slow, -7.89 dB fast. Both meet their limits but miss the -7 dB and 135 mV that would leave room for more layout.
+     - Headroom comes from nets only (DR1). The undershoot margin was won on the schematic first: the array went from 3 mm to 1.5 mm and the buffer share to seven units (doc/failures/local-loop.md). The array is now 1.75 mm for the rejection at 125 C (H2), and the PG node is 2.8 to 3.9 pF with the drawn buffer.
+     - Rows ``amp_headroom`` and ``undershoot`` at every corner with the layout keys in place. Undershoot, drawn core: 101.5 mV typical, 79.3 mV slow, 135.8 mV fast (limit 150 mV). The local loop (row ``adaptive_loop``, -6 dB): -6.87 dB typical, -6.29 dB slow, -7.47 dB fast. Both meet their limits with little room at fast and at slow.
    * - R2
      - model_agreement cannot fail while the transistors' DC error is only a few millivolts.
      - high
@@ -108,11 +108,21 @@ The plan was reviewed three times before the circuits it describes existed: once
      - medium
      - Gate the wake path off in trim and while PGOOD is low. Not built.
      - None yet; listed on signoff/pending (pr_wake).
+   * - H1
+     - ss and tt at 125 C: load-step undershoot up to 175.7 mV.
+     - high
+     - Wider array, 6 uA tail clamp; the first 200 ns stay (doc/failures/load-step-hot.md).
+     - Row ``undershoot_hot``: 162.1 mV worst; pending.
+   * - H2
+     - VIN 1.62 V at 125 C: array below saturation, 34.7 dB rejection at 10 kHz.
+     - high
+     - 1.75 mm array, 1.7 um replica, 6 uA tail clamp (doc/failures/rejection-hot-low-vin.md).
+     - Row ``psrr_10k_hot_low_vin``: 41.7 dB worst.
 
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest testbench outside CI at four crossings of the corner ranges, with the drawn core extracted: ss at -40 C with VIN 1.98 V and VAUX 3.6 V (slow_high_supply), ff at 125 C with VIN 1.62 V and VAUX 3.0 V (fast_low_supply), and the two corners with the passives opposite to the transistors (slow_low_passives, fast_high_passives). The configuration is review/review.toml, which copies the limits of the rows that those benches print. The figures below come from the revision before the start-up boost and the trim latch's clock gate. Only the ea bench has been run at the crossings since, with the boost in place, and it gave the same gains.
+``make crossings`` runs each block's shortest testbench outside CI at four crossings of the corner ranges, with the drawn core extracted: ss at -40 C with VIN 1.98 V and VAUX 3.6 V (slow_high_supply), ff at 125 C with VIN 1.62 V and VAUX 3.0 V (fast_low_supply), and the two corners with the passives opposite to the transistors (slow_low_passives, fast_high_passives). The configuration is review/review.toml, which copies the limits of the rows that those benches print. The figures below come from ``make crossings`` on the revision with the 1.75 mm array and the 6 uA tail clamp.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +137,9 @@ Crossings
    * - ``ea`` gain, dB
      - at least 44
      - 47.6
-     - **34.5 (missed)**
+     - **43.5 (missed)**
      - 47.3
-     - 46.4
+     - 46.7
    * - ``dac`` step error, LSB
      - at most 0.5
      - 0.06 to 0.11 over the four
@@ -138,22 +148,22 @@ Crossings
      -
    * - ``buf`` bandwidth, MHz
      - at least 5
-     - 12.0 to 17.6 over the four
+     - 11.1 to 16.1 over the four
      -
      -
      -
    * - ``rep`` share, ppm
      - 500 to 2000
-     - 846 to 1222 over the four
+     - 831 to 1194 over the four
      -
      -
      -
    * - ``mirror`` share error, %
      - at most 10
-     - 2.5
-     - 5.4
-     - 2.3
-     - 9.1
+     - 2.6
+     - 3.8
+     - 1.8
+     - 9.2
    * - core ``latch`` wrong decisions
      - 0
      - 0
@@ -168,21 +178,21 @@ Crossings
      -
    * - ``loadstep`` undershoot, mV
      - at most 150
-     - 86
-     - 141
-     - 84
-     - 147
+     - 79
+     - 136
+     - 81
+     - 132
    * - ``stability`` least phase margin, degrees
      - at least 45
-     - 61.6 to 67.7 over the four
+     - 62.3 to 67.8 over the four
      -
      -
      -
    * - ``vauxfirst`` return, us
      - at most 400
-     - 380
-     - 250
-     - 334
-     - 270
+     - 195
+     - 160
+     - 193
+     - 157
 
-The amplifier misses its gain at ff and 125 C with VIN 1.62 V and VAUX 3.0 V. The input pair's n-well sits on VAUX to lift the tail node and the EA ceiling, and at 3.0 V it lifts them less, so at 50 mA the FB-side device leaves saturation. The case is kept in CI as rows of the project's own at that crossing, ea_gain_low_supply in signoff/pr_core.toml and amp_headroom_low_supply in signoff/pufferrail.toml, both on the fast corner with VIN 1.62 V and VAUX 3.0 V. It is not mended: a smaller or longer input pair raises its saturation voltage with its tail node, a narrower follower costs the local loop its margin, and a body effect on the follower costs the fast undershoot its margin (doc/failures/ea-low-supply-headroom.md). Both rows are listed in signoff/pending. The load step at the fast corner with high passives (147 mV) and the VAUX-first return at slow with high supplies (380 us) meet their limits with little room. The VAUX-first search at slow with high supplies found code 18, two from the nominal sample's 16. That crossing's own best code was not swept, so no error figure is given.
+The amplifier misses its gain at ff and 125 C with VIN 1.62 V and VAUX 3.0 V, by 0.5 dB. The input pair's n-well sits on VAUX to lift the tail node and the EA ceiling, and at 3.0 V it lifts them less, so at 50 mA the FB-side device nears the edge of saturation. The 1.75 mm array lowers PG at full load, which brought the gain there from 34.5 to 43.5 dB. The case is kept in CI as rows of the project's own at that crossing, ea_gain_low_supply in signoff/pr_core.toml and amp_headroom_low_supply in signoff/pufferrail.toml, both on the fast corner with VIN 1.62 V and VAUX 3.0 V. It is not mended: a smaller or longer input pair raises its saturation voltage with its tail node, a narrower follower costs the local loop its margin, and a body effect on the follower costs the fast undershoot its margin (doc/failures/ea-low-supply-headroom.md). Both rows are listed in signoff/pending. The mirror's share error at fast with high passives (9.2 %) meets its limit with little room. The VAUX-first search found code 16 at all four crossings.

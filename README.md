@@ -2,17 +2,17 @@
 
 PufferRail is a SKY130 linear regulator for a 1.2 V processor-core domain. An NMOS source follower delivers 0 to 50 mA from a 1.62 to 1.98 V input (VIN) into the core's 2 nF of on-die decoupling, with no external capacitor. The amplifier, gate buffer, bias and trim circuits run from a 3.0 to 3.6 V auxiliary rail (VAUX), so the pass gate can rise above VIN. A power-up search trims the amplifier offset before the loop is closed.
 
-The follower's output pole moves by more than three decades across load. PufferRail keeps the loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns 0.1 % of the load current to the amplifier tail (clamped near 3 uA) and 0.7 % to the gate buffer. Crossover and the gate pole therefore follow the output pole at every load. At power-up a start-up boost (pr_boost) adds current to the amplifier tail while FB lies well below REF, so VOUT climbs quickly after the trim releases the loop, and it carries nothing in regulation.
+The follower's output pole moves by more than three decades across load. PufferRail keeps the loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns about 0.1 % of the load current to the amplifier tail (clamped near 6 uA) and about 0.7 % to the gate buffer. Crossover and the gate pole therefore follow the output pole at every load. At power-up a start-up boost (pr_boost) adds current to the amplifier tail while FB lies well below REF, so VOUT climbs quickly after the trim releases the loop, and it carries nothing in regulation.
 
 ## Block diagram
 
 ```
                     VIN (1.62-1.98 V)
                      | drain
- REF --->+--------+  EA  +--------+  PG  +-------------+
-         | pr_ea  |----->| pr_buf |----->| pr_pass 1.5mm|--+--> VOUT --+-- 0.2 ohm + 2 nF
- FB ---->| pr_dac |      | PMOS SF|      | pr_rep 1.5um|  |           +-- core current
-         +--------+      +--------+      +-------------+  |
+ REF --->+--------+  EA  +--------+  PG  +------------+
+         | pr_ea  |----->| pr_buf |----->|pass 1.75 mm|---+--> VOUT --+-- 0.2 ohm + 2 nF
+ FB ---->| pr_dac |      | PMOS SF|      |rep 1.7 um  |   |           +-- core current
+         +--------+      +--------+      +------------+   |
            ^   ^ tail       ^ pull-up        | replica    |
            |   +------------+----- pr_mirror <+ drain      |
            |                                               |
@@ -27,7 +27,7 @@ The follower's output pole moves by more than three decades across load. PufferR
 
 doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI on revision c397d2c; later commits change only documents and plots): DC error after trim 0.38 % (limit 2 %), least phase margin 64.6 degrees from 0 to 50 mA, 106 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 374 uA at 50 mA, 52.9 dB rejection from VIN at 10 kHz, and 171 us from enable to VOUT within 2 %, search included (202 us at slow, 150 us at fast).
 
-The sign-off's last line is SIGNOFF OPEN for both configurations, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the amplifier's gain and headroom at ff and 125 C with VIN 1.62 V and VAUX 3.0 V, a crossing that `make crossings` found, kept as two rows of the project's own and unmet after three attempts (doc/failures/ea-low-supply-headroom.md), which is why signoff/pr_core.toml ends OPEN; the layout of the start-up boost; and the release path, over-current limit and fast wake from no load, which are not in this revision (the release path's first cut left several testbenches without an operating point, doc/failures/release-operating-point.md). The stretch row at 100 kHz (at least 30 dB) is unmet at slow, with 26.7 dB on the extracted core in the same run, and gates nothing (doc/failures/local-loop.md).
+The sign-off's last line is SIGNOFF OPEN for both configurations, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the amplifier's gain and headroom at ff and 125 C with VIN 1.62 V and VAUX 3.0 V, a crossing that `make crossings` found, kept as two rows of the project's own and unmet after three attempts (doc/failures/ea-low-supply-headroom.md), which is why signoff/pr_core.toml ends OPEN; the undershoot at 125 C with slow and typical transistors, a row of the project's own over the supply crossings at 125 C, which misses 150 mV in four of its twelve cases and is out of reach after three attempts (doc/failures/load-step-hot.md); the layout of the start-up boost; and the release path, over-current limit and fast wake from no load, which are not in this revision (the release path's first cut left several testbenches without an operating point, doc/failures/release-operating-point.md).
 
 ![Power-up at typical](doc/plots/powerup_tt.png)
 

@@ -2,17 +2,17 @@
 
 PufferRail is a SKY130 linear regulator for a 1.2 V processor-core domain. An NMOS source follower delivers 0 to 50 mA from VIN (1.62 to 1.98 V) into the core's 2 nF of on-die decoupling, with no external capacitor. The amplifier, gate buffer, bias, power-good and trim circuits run from an auxiliary rail, VAUX (3.0 to 3.6 V), so the pass gate can rise above VIN. After power-up a 5-bit search trims the amplifier's offset, and the output stays within ±2 % from no load to full load and from -40 to 125 C.
 
-A follower's output pole moves by more than three decades across load. PufferRail keeps its loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns 0.1 % of the load current to the amplifier tail (clamped near 3 uA at light load) and 0.7 % to the gate buffer. Crossover and the gate pole then follow the output pole at every load, while the regulator draws 31 uA at no load (typical, extracted core, run A).
+A follower's output pole moves by more than three decades across load. PufferRail keeps its loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns about 0.1 % of the load current to the amplifier tail (clamped near 6 uA from about 6 mA up) and about 0.7 % to the gate buffer. Crossover and the gate pole then follow the output pole at every load, while the regulator draws 31 uA at no load (typical, extracted core, run A).
 
 ## Block diagram
 
 ```
                     VIN (1.62-1.98 V)
                      | drain
- REF --->+--------+  EA  +--------+  PG  +-------------+
-         | pr_ea  |----->| pr_buf |----->| pr_pass 1.5mm|--+--> VOUT --+-- 0.2 ohm + 2 nF
- FB ---->| pr_dac |      | PMOS SF|      | pr_rep 1.5um|  |           +-- core current
-         +--------+      +--------+      +-------------+  |
+ REF --->+--------+  EA  +--------+  PG  +------------+
+         | pr_ea  |----->| pr_buf |----->|pass 1.75 mm|---+--> VOUT --+-- 0.2 ohm + 2 nF
+ FB ---->| pr_dac |      | PMOS SF|      |rep 1.7 um  |   |           +-- core current
+         +--------+      +--------+      +------------+   |
            ^   ^ tail       ^ pull-up        | replica    |
            |   +------------+----- pr_mirror <+ drain      |
            |                                               |
@@ -28,7 +28,7 @@ A follower's output pole moves by more than three decades across load. PufferRai
 | pr_ea | PMOS-input five-transistor amplifier in g5v0d10v5, with a 4.4 pF cap_mim_m3_1 compensation capacitor on EA |
 | pr_dac | 5-bit binary current DAC on the amplifier's diode side, which trims its offset in steps of about 0.34 mV |
 | pr_buf | PMOS source follower that drives the pass gate from VAUX |
-| pr_pass, pr_rep | g5v0d10v5 NMOS pass array (1.5 mm) and its 1.5 um replica, in an isolated p-well with body tied to source |
+| pr_pass, pr_rep | g5v0d10v5 NMOS pass array (1.75 mm) and its 1.7 um replica, in an isolated p-well with body tied to source |
 | pr_mirror | PMOS mirror that returns the replica's current to the amplifier tail and the buffer |
 | pr_div | res_high_po divider by two, 10 uA, with a feedforward capacitor across the upper resistor |
 | pr_latch | g5v0d10v5 StrongARM latch that compares EA with the amplifier's diode node during the trim |
@@ -71,7 +71,7 @@ The corners used below are typical (tt, VIN 1.8 V, VAUX 3.3 V, 27 C), slow (ss, 
 
 pr_pgood holds the logic in reset, clamps the pass gate, turns the mirror shares off, forces every level shifter (the trim mode with them) and discharges VOUT through pr_discharge until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V (2.58 V falling). After reset the search waits two clocks, then takes two clocks a bit, MSB first. In the first clock of each bit the trial code is set and EA is shorted to the diode node; in the second the short opens, the latch fires on the falling clock edge and the logic samples CMP on the next rising edge. The latch's clock is CLK or EQ (pr_clkgate), so the latch stays in reset through the first clock and its reset edge never falls on a trial. After the fifth bit the logic releases the loop and asserts READY, 12 clocks (120 us at 100 kHz) after reset ends. The compensation capacitor and the buffer gate are held at VSS during the trim, so VOUT rises under the loop at release. While FB lies more than about 50 mV below REF, the start-up boost (pr_boost) adds up to 0.25 to 0.45 uA to the amplifier's tail, so VOUT reaches about 1.1 V within 25 us of release and the main pair settles the rest. The boost carries nothing in regulation and is off in trim.
 
-You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws at most 36.5 uA and VOUT stays at VIN (extracted core, run A). A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code or, at typical after a 1 us dip at no load, the one next to it.
+You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws at most 36.5 uA and VOUT stays at VIN (extracted core, run A). A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code or, at typical after a 1 us dip at no load, the one next to it. A dip of VIN to 0 V at no load leaves VOUT more than 0.3 V above VIN.
 
 Note the following when you load the regulator:
 
@@ -118,7 +118,7 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 | VOUT above VIN, VAUX first | at most 0.3 V | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |  |
 | VIN up to VOUT within 2 %, VAUX first | at most 400 us | 179 | 204 | 153 |  |  |  |  |
 | trim code after VAUX first, against code 16 | at most 1 code | 0 | 0 | 0 |  |  |  |  |
-| VOUT above VIN in VIN dips, 0 and 10 mA, 1 and 10 us edges | at most 0.3 V | 0.20 | 0.15 | 0.24 | 0.20 | 0.17 | 0.24 |  |
+| VOUT above VIN in VIN dips to 0.3 V and to 1.2 V for 20 us, 0 and 10 mA, 1 and 10 us edges | at most 0.3 V | 0.20 | 0.15 | 0.24 | 0.20 | 0.17 | 0.24 |  |
 | return within 2 % after a VIN dip | at most 400 us | 179 | 206 | 153 |  |  |  |  |
 | search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0 | yes, 0 | yes, 0 |  |  |  |  |
 
@@ -251,11 +251,10 @@ The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. s
 | planted fault with C1 across the lower divider resistor | a listed miss: the least phase margin is still 57.4 degrees at fast on the drawn core, so no row catches the slip |
 | p-well and deep n-well junctions of pr_pass and pr_rep | not in the netlist, because the kit's level-3 diode models lose current under reverse bias in ngspice 45 (doc/failures/well-diode-models.md). The supply-order and dip rows read VOUT - VIN against 0.3 V instead of a junction current |
 | search against known offsets (`make dr4`) | over the 65 offsets from -8 to +8 LSB the search ends on the best code at 42 at slow and 35 at fast, and one code below it at the others (drawn core, no mismatch, revision 1bf3eae; doc/failures/trim-latch-reset-kick.md) |
-| amplifier gain and headroom at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (rows ea_gain_low_supply and amp_headroom_low_supply) | 34.5 dB against 44 dB and 0.067 V against 0.2 V; not mended after three attempts (doc/failures/ea-low-supply-headroom.md) |
+| amplifier gain and headroom at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (rows ea_gain_low_supply and amp_headroom_low_supply) | 43.5 dB against 44 dB and 0.114 V against 0.2 V; not mended after three attempts (doc/failures/ea-low-supply-headroom.md) |
+| undershoot at 125 C over the supply crossings (row undershoot_hot) | misses 150 mV at 125 C with slow and typical transistors, 162.1 mV at worst; out of reach after three attempts (doc/failures/load-step-hot.md) |
 | layout of pr_boost | not drawn; simulated from its schematic |
 | release path, over-current limit and fast wake from no load | not in this revision (doc/design_review.rst, N1 to N4) |
-
-The rejection at 100 kHz is a stretch row and gates nothing. It misses 30 dB at slow (26.7 dB on the extracted core) because the 1.5 mm pass array sits near triode with 0.42 V across it at VIN 1.62 V (doc/failures/local-loop.md).
 
 ## Runs
 
