@@ -25,7 +25,7 @@ The plan was reviewed three times before the circuits it describes existed: once
    * - DR3
      - Phase margin at 2-5 mA, where the pass enters moderate inversion and crossover approaches the output pole.
      - high
-     - Tail share of one unit (about 0.1 % of the load) clamped near 6 uA, fixed 20 uA pull-up, buffer share of seven units, Cc = 4.4 pF with the buffer gate in C_EA, C1 = 5 pF. Cc grew from 3 pF when the trim DAC's larger units loaded DIO (doc/failures/dac-load-phase-margin.md).
+     - Tail share of one unit (about 0.1 % of the load) held by a clamp to 3 uA at 10 mA and 4.6 uA at 50 mA, fixed 20 uA pull-up, buffer share of seven units, Cc = 4.4 pF with the buffer gate in C_EA, C1 = 5 pF. Cc grew from 3 pF when the trim DAC's larger units loaded DIO (doc/failures/dac-load-phase-margin.md).
      - Bench ``stability`` at every corner sweeps 14 loads and prints phase margin, crossover and gain margin at each. Row ``phase_margin``, drawn core: least 64.9 degrees typical, 68.2 slow and 61.5 fast, each at no load, where the crossover is 3.8 to 6.1 kHz. From 2 to 5 mA the margin is 81 to 90 degrees.
    * - DR4
      - The search reads the previous trial, and a decision can depend on the one before.
@@ -111,12 +111,12 @@ The plan was reviewed three times before the circuits it describes existed: once
    * - H1
      - ss and tt at 125 C: load-step undershoot up to 175.7 mV.
      - high
-     - Wider array, 6 uA tail clamp; the first 200 ns stay (doc/failures/load-step-hot.md).
+     - Wider array, larger tail clamp; the first 200 ns stay (doc/failures/load-step-hot.md).
      - Row ``undershoot_hot``: 162.1 mV worst; pending.
    * - H2
      - VIN 1.62 V at 125 C: array below saturation, 34.7 dB rejection at 10 kHz.
      - high
-     - 1.75 mm array, 1.7 um replica, 6 uA tail clamp (doc/failures/rejection-hot-low-vin.md).
+     - 1.75 mm array, 1.7 um replica, tail clamp 64/4 (doc/failures/rejection-hot-low-vin.md).
      - Row ``psrr_10k_hot_low_vin``: 41.7 dB worst.
 
 Crossings

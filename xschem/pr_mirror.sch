@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 420 160 0 0 {name=l143 lab=PU}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l144 lab=VAUX}
 T {seven units: the gate slew for the load step; the replica ratio keeps the local loop under -6 dB} 450 -270 0 0 0.2 0.2 {}
 
-T {tail share, 1 unit clamped near 6 uA} 1000 -760 0 0 0.3 0.3 {}
+T {tail share, 1 unit through a clamp} 1000 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -650 0 0 {name=MS W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -680 0 0 {name=l25 lab=VAUX}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l26 lab=RD}
@@ -83,4 +83,4 @@ C {devices/lab_pin.sym} 1020 -550 0 0 {name=l29 lab=SHARE}
 C {devices/lab_pin.sym} 980 -520 0 0 {name=l30 lab=VBP}
 C {devices/lab_pin.sym} 1020 -490 0 0 {name=l31 lab=TAIL}
 C {devices/lab_pin.sym} 1020 -520 0 0 {name=l32 lab=VAUX}
-T {16 times the bias diode; its source sits below VAUX, so it limits near 6 uA, reached around 6 mA; twice the old 3 uA gives the amplifier the gain at 10 kHz for the rejection at 50 mA} 1050 -530 0 0 0.2 0.2 {}
+T {16 times the bias diode; its source sits below VAUX, so it holds the tail share to about 3 uA at 10 mA and 4.6 uA at 50 mA, which gives the amplifier the gain at 10 kHz that the rejection at full load needs} 1050 -530 0 0 0.2 0.2 {}

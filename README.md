@@ -2,7 +2,7 @@
 
 PufferRail is a SKY130 linear regulator for a 1.2 V processor-core domain. An NMOS source follower delivers 0 to 50 mA from a 1.62 to 1.98 V input (VIN) into the core's 2 nF of on-die decoupling, with no external capacitor. The amplifier, gate buffer, bias and trim circuits run from a 3.0 to 3.6 V auxiliary rail (VAUX), so the pass gate can rise above VIN. A power-up search trims the amplifier offset before the loop is closed.
 
-The follower's output pole moves by more than three decades across load. PufferRail keeps the loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns about 0.1 % of the load current to the amplifier tail (clamped near 6 uA) and about 0.7 % to the gate buffer. Crossover and the gate pole therefore follow the output pole at every load. At power-up a start-up boost (pr_boost) adds current to the amplifier tail while FB lies well below REF, so VOUT climbs quickly after the trim releases the loop, and it carries nothing in regulation.
+The follower's output pole moves by more than three decades across load. PufferRail keeps the loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns about 0.1 % of the load current to the amplifier tail (held by a clamp to about 3 uA at 10 mA and 4.6 uA at 50 mA) and about 0.7 % to the gate buffer. Crossover and the gate pole therefore follow the output pole at every load. At power-up a start-up boost (pr_boost) adds current to the amplifier tail while FB lies well below REF, so VOUT climbs quickly after the trim releases the loop, and it carries nothing in regulation.
 
 ## Block diagram
 

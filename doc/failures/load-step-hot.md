@@ -13,7 +13,7 @@ Each figure is the undershoot at ss, 125 C, VIN 1.98 V and VAUX 3.0 V, the worst
 | attempt | change | undershoot | local loop |
 |---|---|---|---|
 | before | 1.5 mm array, 1.5 um replica, seven share units, clamp 32/4 | 175.7 mV | -6.76 dB |
-| 1a | tail clamp 64/4 (about 6 uA) | 168.0 mV | -6.76 dB |
+| 1a | tail clamp 64/4 | 168.0 mV | -6.76 dB |
 | 1b | tail clamp 128/4 | 170.6 mV | -6.76 dB |
 | 2a | array 2 mm, replica 2 um | 155.1 mV | -5.40 dB |
 | 2b | array 2.5 mm, replica 2.5 um | 152.9 mV | -4.76 dB |
@@ -27,7 +27,7 @@ Each figure is the undershoot at ss, 125 C, VIN 1.98 V and VAUX 3.0 V, the worst
 | 3g | 2 mm, clamp 64/4, 2 pF more on PG | 163.0 mV | -5.97 dB |
 | design | 1.75 mm, 1.7 um replica, clamp 64/4 | 162.1 mV | -6.29 dB |
 
-A clamp above 6 uA speeds only the second half of the edge (1a, 1b). A wider array lowers the PG swing, but below 160 mV it needs a local loop above -6 dB (2a to 2c). Every way of making the replica path act harder or sooner in the first 200 ns raises the local loop by the same measure (3a, 3b, 3e, 3f), and every way of slowing it costs more undershoot than it saves in the loop (3c, 3g). The start-up boost is too slow to act within 200 ns (3d). A path that lifts EA from the rate of fall of VOUT would act in that time. That is the fast wake path for steps from no load (pr_wake), which is listed on signoff/pending and is not part of this change.
+A larger tail clamp speeds only the second half of the edge (1a, 1b). A wider array lowers the PG swing, but below 160 mV it needs a local loop above -6 dB (2a to 2c). Every way of making the replica path act harder or sooner in the first 200 ns raises the local loop by the same measure (3a, 3b, 3e, 3f), and every way of slowing it costs more undershoot than it saves in the loop (3c, 3g). The start-up boost is too slow to act within 200 ns (3d). A path that lifts EA from the rate of fall of VOUT would act in that time. That is the fast wake path for steps from no load (pr_wake), which is listed on signoff/pending and is not part of this change.
 
 ## Outcome
 

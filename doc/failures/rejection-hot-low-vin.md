@@ -4,11 +4,11 @@ With the 1.5 mm pass array the rejection from VIN at 10 kHz and 50 mA was 34.7 d
 
 ## Cause
 
-At VIN 1.62 V the array has 0.41 V across it at 50 mA. Its vdsat at ss and 125 C was 0.45 V, so it ran below saturation with a gds of 55 mS against a gm of 94 mS, and the follower passed much of the ripple on VIN to VOUT. The loop gain at 10 kHz did not make up the rest, because the amplifier's pole sits near 5 kHz at 50 mA and its tail was clamped at 3 uA.
+At VIN 1.62 V the array has 0.41 V across it at 50 mA. Its vdsat at ss and 125 C was 0.45 V, so it ran below saturation with a gds of 55 mS against a gm of 94 mS, and the follower passed much of the ripple on VIN to VOUT. The loop gain at 10 kHz did not make up the rest, because at 50 mA the amplifier's tail was held under 3 uA, and the tail sets the pair's transconductance and with it the loop gain at 10 kHz.
 
 ## Fix
 
-The array is 1.75 mm wide, which brings its vdsat at ss and 125 C down to 0.41 V and raises gm over gds from 1.7 to 2.2. The tail clamp in pr_mirror is 64/4 (16 times the bias diode), so the tail reaches about 6 uA from 6 mA up and the amplifier's pole moves above 10 kHz. Together they give 41.7 dB at slow, 43.9 dB at typical and 46.0 dB at fast at 125 C with VIN 1.62 V and VAUX 3.0 V.
+The array is 1.75 mm wide, which brings its vdsat at ss and 125 C down to 0.41 V and raises gm over gds from 1.7 to 2.2. The tail clamp in pr_mirror is 64/4 (16 times the bias diode), so the tail share reaches about 3 uA at 10 mA and 4.6 uA at 50 mA at typical, against 2.1 and 2.7 uA with the 32/4 clamp (bench ea of signoff/pr_core.toml, which copies the clamp), and the amplifier gains more at 10 kHz. Together they give 41.7 dB at slow, 43.9 dB at typical and 46.0 dB at fast at 125 C with VIN 1.62 V and VAUX 3.0 V.
 
 Each step alone fell short or cost another row:
 
