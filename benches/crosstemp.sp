@@ -25,6 +25,11 @@ btemp temperature 0 v=temper
 * It takes about two thirds of the time of the default sparse solver on this netlist.
 .option klu
 
+* let Newton run longer before gmin stepping
+* With the default 100 iterations the operating point of some fast samples at -40 C and 50 mA fell
+* through gmin and source stepping to a transient op that failed.
+.option itl1=1000
+
 .control
 save TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY VIN VOUT temperature
 * READY rises 135 us after EN at every corner, at 165 us, so the run ends 15 us after it.
