@@ -2,7 +2,7 @@
 
 PufferRail is a SKY130 linear regulator for a 1.2 V processor-core domain. An NMOS source follower delivers 0 to 50 mA from VIN (1.62 to 1.98 V) into the core's 2 nF of on-die decoupling, with no external capacitor. The amplifier, gate buffer, bias, power-good and trim circuits run from an auxiliary rail, VAUX (3.0 to 3.6 V), so the pass gate can rise above VIN. After power-up a 5-bit search trims the amplifier's offset, and the output stays within ±2 % from no load to full load and from -40 to 125 C.
 
-A follower's output pole moves by more than three decades across load. PufferRail keeps its loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns about 0.1 % of the load current to the amplifier tail (clamped near 6 uA from about 6 mA up) and about 0.7 % to the gate buffer. Crossover and the gate pole then follow the output pole at every load, while the regulator draws 31 uA at no load (typical, extracted core, run A).
+A follower's output pole moves by more than three decades across load. PufferRail keeps its loop in step with it by load-tracking adaptive bias. A replica of the pass array shares its gate and source, and a PMOS mirror returns about 0.1 % of the load current to the amplifier tail (held by a clamp to about 3 uA at 10 mA and 4.6 uA at 50 mA) and about 0.7 % to the gate buffer. Crossover and the gate pole then follow the output pole at every load, while the regulator draws 31 uA at no load (typical, extracted core, run A).
 
 ## Block diagram
 
@@ -71,12 +71,12 @@ The corners used below are typical (tt, VIN 1.8 V, VAUX 3.3 V, 27 C), slow (ss, 
 
 pr_pgood holds the logic in reset, clamps the pass gate, turns the mirror shares off, forces every level shifter (the trim mode with them) and discharges VOUT through pr_discharge until the bias runs, VIN is above about 1.43 V and VAUX above about 2.7 V (2.58 V falling). After reset the search waits two clocks, then takes two clocks a bit, MSB first. In the first clock of each bit the trial code is set and EA is shorted to the diode node; in the second the short opens, the latch fires on the falling clock edge and the logic samples CMP on the next rising edge. The latch's clock is CLK or EQ (pr_clkgate), so the latch stays in reset through the first clock and its reset edge never falls on a trial. After the fifth bit the logic releases the loop and asserts READY, 12 clocks (120 us at 100 kHz) after reset ends. The compensation capacitor and the buffer gate are held at VSS during the trim, so VOUT rises under the loop at release. While FB lies more than about 50 mV below REF, the start-up boost (pr_boost) adds up to 0.25 to 0.45 uA to the amplifier's tail, so VOUT reaches about 1.1 V within 25 us of release and the main pair settles the rest. The boost carries nothing in regulation and is off in trim.
 
-You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws at most 36.5 uA and VOUT stays at VIN (extracted core, run A). A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code or, at typical after a 1 us dip at no load, the one next to it. A dip of VIN to 0 V at no load leaves VOUT more than 0.3 V above VIN.
+You can bring the supplies up in either order. With VAUX first and VIN held at 0 V, VAUX draws at most 36.4 uA and VOUT stays at VIN (extracted core, run A). A dip of VIN below the power-good threshold resets the logic, discharges VOUT, and runs the search again once VIN returns. The search then finds the same code or, at typical after a 1 us dip at no load, the one next to it. A dip of VIN to 0 V at no load leaves VOUT more than 0.3 V above VIN.
 
 Note the following when you load the regulator:
 
-- A step from no load to 1 mA with a 1 us edge dips VOUT by 216 mV at typical, 175 mV at slow and 276 mV at fast, and VOUT then peaks at 1.243 V, 1.229 V and 1.261 V as the loop and the start-up boost catch up (the first step of the power-up bench's load staircase, extracted core, run A). At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
-- A load release from 50 to 0.5 mA overshoots by 153 mV at typical, 151 mV at slow and 176 mV at fast (bench loadstep, extracted core, run A), because only the divider and the load discharge VOUT. A current-sink path for load release is not in this revision.
+- A step from no load to 1 mA with a 1 us edge dips VOUT by 220 mV at typical, 177 mV at slow and 281 mV at fast, and VOUT then peaks at 1.245 V, 1.229 V and 1.264 V as the loop and the start-up boost catch up (the first step of the power-up bench's load staircase, against the mean of the 10 us before it, extracted core, run A). At no load the pass carries only the divider's 10 uA and the loop crosses over near 5 kHz. Keep at least 0.5 mA drawn if the core can step from idle.
+- A load release from 50 to 0.5 mA overshoots by 109 mV at typical, 103 mV at slow and 128 mV at fast (bench loadstep, extracted core, run A), because only the divider and the load discharge VOUT. A current-sink path for load release is not in this revision.
 - There is no over-current limit.
 
 ## Electrical characteristics
@@ -85,44 +85,46 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 
 | row | limit | tt, extracted (A) | slow, extracted (A) | fast, extracted (A) | tt, schematic (B) | slow, schematic (B) | fast, schematic (B) | model, tt / slow / fast (C) |
 |---|---|---|---|---|---|---|---|---|
-| DC output error after trim, 0-50 mA, 5 samples | at most 2 % | 0.38 % | 0.33 % | 0.51 % |  |  |  | 0.54 / 0.46 / 0.64 % (C) |
-| least phase margin, 14 loads from 0 to 50 mA | at least 45 deg | 64.6 | 68.1 | 60.8 | 63.5 | 67.5 | 59.3 |  |
-| undershoot, 0.5 to 50 mA in 1 us | at most 150 mV | 106 | 102 | 138 | 103 | 95 | 135 |  |
-| quiescent current, no load | at most 50 uA, tt | 31.4 |  |  |  |  |  |  |
-| quiescent current, 50 mA | at most 1000 uA, tt | 374 |  |  |  |  |  |  |
-| rejection from VIN at 10 kHz, 50 mA | at least 40 dB | 52.9 | 45.7 | 55.5 | 53.6 | 46.3 | 56.2 |  |
-| enable to VOUT within 2 %, search included | at most 400 us | 171 | 202 | 150 |  |  |  |  |
-| VOUT at 10 mA after power-up (function) | 1.176-1.224 V | 1.1978 | 1.1987 | 1.1964 |  |  |  |  |
-| local loop gain through the replica | at most -6 dB | -7.3 | -6.8 | -7.9 | -7.3 | -6.6 | -7.8 |  |
+| DC output error after trim, 0-50 mA, 5 samples | at most 2 % | 0.25 % | 0.20 % | 0.35 % |  |  |  | 0.55 / 0.50 / 0.70 % (C) |
+| least phase margin, 14 loads from 0 to 50 mA | at least 45 deg | 64.9 | 68.2 | 61.5 | 63.9 | 67.7 | 60.0 |  |
+| undershoot, 0.5 to 50 mA in 1 us | at most 150 mV | 102 | 79 | 136 | 100 | 78 | 133 |  |
+| undershoot at 125 C, worst of VIN 1.62 and 1.98 V with VAUX 3.0 and 3.6 V | at most 150 mV | 154 (misses 150 mV in 1 of 4) | 162 (misses 150 mV in 3 of 4) | 147 | 152 (misses 150 mV in 1 of 4) | 160 (misses 150 mV in 2 of 4) | 145 |  |
+| quiescent current, no load | at most 50 uA, tt | 31.4 |  |  | 31.3 |  |  |  |
+| quiescent current, 50 mA | at most 1000 uA, tt | 367 |  |  | 363 |  |  |  |
+| rejection from VIN at 10 kHz, 50 mA | at least 40 dB | 58.0 | 51.4 | 60.0 | 58.6 | 51.9 | 60.6 |  |
+| rejection from VIN at 10 kHz, 50 mA, 125 C, VIN 1.62 V, least of VAUX 3.0 and 3.6 V | at least 40 dB | 44.0 | 41.7 | 46.0 | 44.5 | 42.2 | 46.5 |  |
+| enable to VOUT within 2 %, search included | at most 400 us | 179 | 204 | 151 | 159 | 190 | 147 |  |
+| VOUT at 10 mA after power-up (function) | 1.176-1.224 V | 1.1982 | 1.1990 | 1.1969 | 1.1982 | 1.1990 | 1.1969 |  |
+| local loop gain through the replica | at most -6 dB | -6.9 | -6.3 | -7.5 | -6.8 | -6.0 | -7.4 |  |
 | bias start-up, slow and fast VAUX ramps | at most 50 us | 2.3 | 3.2 | 1.7 | 2.3 | 3.2 | 1.7 |  |
-| worst model - transistors on DC output, codes 0, 16, 31 and found, 0-50 mA, 5 samples | at most 3 mV, tt | 0.11-0.21 (A) | 0.09-0.47 (C) | 0.08-0.19 (C) |  |  |  |  |
-| trimmed accuracy of 2000 model parts, worst (stretch) | at most 2 %, tt | 0.57 % (A) |  |  |  |  |  |  |
+| worst model - transistors on DC output, codes 0, 16, 31 and found, 0-50 mA, 5 samples | at most 3 mV, tt | 0.15-0.18 (A) | 0.14-0.31 (C) | 0.12-0.32 (C) |  |  |  |  |
+| trimmed accuracy of 2000 model parts, worst (stretch) | at most 2 %, tt | 0.55 % (A) |  |  |  |  |  |  |
 | trim logic testbench failures | 0 | 0 (no corners) |  |  |  |  |  |  |
 | trim logic outputs unknown after reset, Icarus | 0 | 0 (no corners) |  |  |  |  |  |  |
 | routed trim logic, worst setup and hold slack, 5 % derate | at least 0 ns | 0.107 (timed at slow and fast) |  |  |  |  |  |  |
 | routed trim logic, DRC, antenna and unrouted nets | 0 | 0 |  |  |  |  |  |  |
 | trimmed amplifier offset, worst of 10 samples (stretch) | at most 1 mV | 0.32 mV |  |  |  |  |  |  |
-| untrimmed amplifier offset, 10 samples (stretch) | reported | 0.06-1.33 mV |  |  |  |  |  |  |
-| rejection from VIN at 100 kHz, 50 mA (stretch) | at least 30 dB | 33.5 | 26.7 (unmet) | 36.2 | 34.2 | 27.2 (unmet) | 37.0 |  |
-| VOUT peak at release of the loop | at most 1.26 V | 1.199 | 1.200 | 1.198 |  |  |  |  |
-| amplifier headroom beyond saturation | at least 0.2 V | 0.45 | 0.59 | 0.22 | 0.45 | 0.58 | 0.22 |  |
-| the same at ff, 125 C, VIN 1.62 V, VAUX 3.0 V | at least 0.2 V |  |  | 0.068 (unmet) |  |  |  |  |
+| untrimmed amplifier offset, 10 samples (stretch) | reported | 0.07-1.33 mV |  |  |  |  |  |  |
+| rejection from VIN at 100 kHz, 50 mA (stretch) | at least 30 dB | 38.8 | 32.2 | 41.1 | 39.5 | 32.8 | 42.0 |  |
+| VOUT peak at release of the loop | at most 1.26 V | 1.199 | 1.200 | 1.198 | 1.199 | 1.200 | 1.199 |  |
+| amplifier headroom beyond saturation | at least 0.2 V | 0.49 | 0.63 | 0.26 | 0.49 | 0.63 | 0.26 |  |
+| the same at ff, 125 C, VIN 1.62 V, VAUX 3.0 V | at least 0.2 V |  |  | 0.114 (unmet) |  |  | 0.114 (unmet) |  |
 | start-up boost current in regulation, FB 10 mV below REF to 0.3 V above | at most 0.5 nA | 0.004 | 0.003 | 0.024 |  |  |  |  |
 | start-up boost current in trim, FB at 0 V | at most 0.5 nA | 0.011 | 0.008 | 0.039 |  |  |  |  |
 | start-up boost current at release, FB at 0 V | at least 0.05 uA | 0.33 | 0.25 | 0.45 |  |  |  |  |
 | trim code against the best of the offset sweep, 10 samples | at most 1 code | 0-1 | 0-1 | 0-1 |  |  |  |  |
-| trim code with VAUX late, against code 16 | at most 1 code | 0 | 0 | 0 |  |  |  |  |
+| trim code with VAUX late, against code 16 | at most 1 code | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | latch decision at 1 mV, both signs | both right | right | right | right | right | right | right |  |
-| DC error trimmed at one end of the temperature range, run at the other, 5 samples | at most 2 % | 0.51 % | 0.66 % | 0.32 % |  |  |  | 0.70 / 0.83 / 0.47 % (C) |
-| VAUX current with VIN held at 0 V | at most 100 uA | 25.4 | 18.1 | 36.4 | 25.5 | 18.2 | 36.6 |  |
+| DC error trimmed at one end of the temperature range, run at the other, 5 samples | at most 2 % | 0.40 % | 0.52 % | 0.19 % |  |  |  | 0.69 / 0.89 / 0.52 % (C) |
+| VAUX current with VIN held at 0 V | at most 100 uA | 25.4 | 18.1 | 36.4 | 25.4 | 18.1 | 36.4 |  |
 | VOUT above VIN, VAUX first | at most 0.3 V | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |  |
-| VIN up to VOUT within 2 %, VAUX first | at most 400 us | 179 | 204 | 153 |  |  |  |  |
-| trim code after VAUX first, against code 16 | at most 1 code | 0 | 0 | 0 |  |  |  |  |
-| VOUT above VIN in VIN dips to 0.3 V and to 1.2 V for 20 us, 0 and 10 mA, 1 and 10 us edges | at most 0.3 V | 0.20 | 0.15 | 0.24 | 0.20 | 0.17 | 0.24 |  |
-| return within 2 % after a VIN dip | at most 400 us | 179 | 206 | 153 |  |  |  |  |
-| search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0 | yes, 0 | yes, 0 |  |  |  |  |
+| VIN up to VOUT within 2 %, VAUX first | at most 400 us | 187 | 206 | 155 | 162 | 193 | 149 |  |
+| trim code after VAUX first, against code 16 | at most 1 code | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| VOUT above VIN in VIN dips to 0.3 V and to 1.2 V for 20 us, 0 and 10 mA, 1 and 10 us edges | at most 0.3 V | 0.20 | 0.15 | 0.24 | 0.21 | 0.15 | 0.24 |  |
+| return within 2 % after a VIN dip | at most 400 us | 187 | 208 | 155 | 162 | 195 | 150 |  |
+| search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 |  |
 
-Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows from the release peak down to the last, and the model's trimmed accuracy, are the project's own checks beside the specification's. Run B was made on an earlier revision, before the start-up boost and the trim latch's clock gate, so its cells are empty in the rows that those change (the power-up, the search and the returns after power events). The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
+Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows at 125 C, the rows from the release peak down to the last, and the model's trimmed accuracy are the project's own checks beside the specification's. The rows at 125 C run the corner's transistors and passives at 125 C with each crossing of VIN 1.62 and 1.98 V and VAUX 3.0 and 3.6 V (the undershoot) or with VIN 1.62 V (the rejection), and give the worst case. The undershoot misses 150 mV at 125 C with slow and typical transistors: four of the twelve cases exceed it, the worst by 12.1 mV at slow with VIN 1.98 V and VAUX 3.0 V, and the row stands on signoff/pending (doc/failures/load-step-hot.md). The rejection at 10 kHz meets 40 dB at 125 C with VIN 1.62 V at every corner. Run B has no mismatch, so its cells are empty in the rows that need samples. The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
 
 ### Drawn core
 
@@ -130,15 +132,15 @@ The drawn core has a sign-off of its own (run D), which judges each leaf alone f
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| amplifier DC gain, EA loaded by the buffer, 0, 10 and 50 mA | at least 44 dB | 47.2 | 47.3 | 46.4 |
+| amplifier DC gain, EA loaded by the buffer, 0, 10 and 50 mA | at least 44 dB | 47.2 | 47.3 | 46.7 |
 | trim DAC step error, 5 samples | at most 0.5 LSB | 0.15 | 0.20 | 0.15 |
-| gate buffer bandwidth into the pass gate, no load | at least 5 MHz | 14.8 | 17.6 | 12.2 |
-| replica share at 10 mA | 500-2000 ppm | 1042 | 846 | 1222 |
-| buffer share error, 1, 10 and 50 uA | at most 10 % | 2.6 | 2.3 | 9.1 |
+| gate buffer bandwidth into the pass gate, no load | at least 5 MHz | 13.5 | 16.0 | 11.3 |
+| replica share at 10 mA | 500-2000 ppm | 1023 | 831 | 1194 |
+| buffer share error, 1, 10 and 50 uA | at most 10 % | 2.6 | 1.8 | 9.2 |
 | latch decisions after an opposite one | 0 wrong | 0 | 0 | 0 |
-| amplifier DC gain at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (project's own) | at least 44 dB |  |  | 34.5 (unmet) |
+| amplifier DC gain at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (project's own) | at least 44 dB |  |  | 43.5 (unmet) |
 
-Every row comes from run D. The amplifier's gain at ff and 125 C with VIN 1.62 V and VAUX 3.0 V is a row of the project's own, ea_gain_low_supply, and misses its 44 dB (see Open items). The leaves pass DRC in KLayout and Magic and match their schematics in netgen. Their areas are 14612 um2 (pr_ea with its capacitor), 6291 um2 (pr_dac), 3295 um2 (pr_buf), 152 um2 (pr_rep), 1226 um2 (pr_mirror) and 2406 um2 (pr_latch).
+Every row comes from run D. The amplifier's gain at ff and 125 C with VIN 1.62 V and VAUX 3.0 V is a row of the project's own, ea_gain_low_supply, and misses its 44 dB (see Open items). The leaves pass DRC in KLayout and Magic and match their schematics in netgen. Their areas are 14612 um2 (pr_ea with its capacitor), 6291 um2 (pr_dac), 3295 um2 (pr_buf), 152 um2 (pr_rep), 1561 um2 (pr_mirror) and 2406 um2 (pr_latch).
 
 ![Drawn core leaves](plots/core_layout.png)
 
@@ -159,62 +161,59 @@ The output error of a part at code n is (REF + Vsys + Vos - (n - 16) LSB) / beta
 
 ### Trimmed accuracy
 
-The figures come from run C, 2000 drawn parts at each corner. The spread of the part terms comes from the eight seeds of the bench, so it is the same for every sample of a corner.
+The figures come from run C, bench model_spread at each corner, which draws 2000 parts from the spread of the part terms on the eight seeds of the bench. The DAC step is the range over the five samples of bench model in the same run.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | trim temperature, and the other end of the range | 27 C, 125 C | -40 C, 125 C | 125 C, -40 C |
-| amplifier gain at balance, 10 mA | 49.3 dB | 49.0 dB | 48.8 dB |
-| systematic offset at the input, 10 mA | -1.09 mV | -0.65 mV | -1.79 mV |
-| input offset sigma of the spread | 0.60 mV | 0.61 mV | 0.58 mV |
-| DAC step at the input, 10 mA | 0.346-0.351 mV | 0.205-0.209 mV | 0.531-0.536 mV |
-| change of the step at the other end of the range | +29 to +30 % | +86 to +87 % | -30 to -31 % |
-| worst error over load, mean / sigma, trimmed and run at the trim temperature | 0.27 / 0.07 % | 0.22 / 0.07 % | 0.39 / 0.08 % |
-| the same, worst of 2000 parts, and the share inside 2 % | 0.54 %, 100 % | 0.46 %, 100 % | 0.64 %, 100 % |
-| worst error over load, mean / sigma, run at the other end of the range | 0.45 / 0.07 % | 0.55 / 0.09 % | 0.16 / 0.07 % |
-| the same, worst of 2000 parts, and the share inside 2 % | 0.70 %, 100 % | 0.83 %, 100 % | 0.47 %, 100 % |
+| amplifier gain at balance, 10 mA | 49.7 dB | 49.4 dB | 49.1 dB |
+| systematic offset at the input, 10 mA | -0.92 mV | -0.51 mV | -1.57 mV |
+| input offset sigma of the spread | 0.80 mV | 0.81 mV | 0.79 mV |
+| DAC step at the input, 10 mA | 0.352-0.358 mV | 0.207-0.211 mV | 0.543-0.550 mV |
+| worst error over load, mean / sigma, trimmed and run at the trim temperature | 0.23 / 0.10 % | 0.18 / 0.08 % | 0.33 / 0.10 % |
+| the same, worst of 2000 parts, and the share inside 2 % | 0.55 %, 100 % | 0.50 %, 100 % | 0.70 %, 100 % |
+| worst error over load, mean / sigma, run at the other end of the range | 0.38 / 0.10 % | 0.45 / 0.14 % | 0.15 / 0.08 % |
+| the same, worst of 2000 parts, and the share inside 2 % | 0.69 %, 100 % | 0.89 %, 100 % | 0.52 %, 100 % |
 
-The DAC's step grows by 86 % from -40 to 125 C at slow, so a part trimmed cold and run hot carries the largest error. Even so the worst of 2000 parts stays below half the limit.
+The DAC's step is smallest at -40 C and grows with temperature, so a part trimmed cold and run hot carries the largest error. Even so the worst of 2000 parts stays below half the limit.
 
 ![Trimmed accuracy, model](plots/accuracy.png)
 
 ### Agreement with the transistors
 
-The same bench simulates the whole regulator (pr_reg with the logic) on the same sample: it runs the search, then holds codes 0, 16, 31 and the code found at loads of 0, 1, 10, 25 and 50 mA. model.dc_agree_mv is the worst |model - transistors| on VOUT over those points. The specification holds it to 3 mV at typical, on five mismatch samples.
+Bench model simulates the whole regulator (pr_reg with the logic) on each mismatch sample: it runs the search, then holds codes 0, 16, 31 and the code found at loads of 0, 1, 10, 25 and 50 mA. model.dc_agree_mv is the worst |model - transistors| on VOUT over those points. The specification holds it to 3 mV at typical, on five mismatch samples.
 
 | figure | tt (C) | slow (C) | fast (C) |
 |---|---|---|---|
-| model.dc_agree_mv, 5 samples | 0.08-0.38 | 0.09-0.47 | 0.08-0.19 |
-| the same, the code found at one end of the temperature range run at the other | 0.04-0.18 | 0.04-0.27 | 0.05-0.52 |
-| code found by the search on the transistors | 13-20 | 11-22 | 14-18 |
-| code found by the model's search | 13-19 | 10-21 | 14-17 |
+| model.dc_agree_mv, 5 samples | 0.15-0.18 | 0.14-0.31 | 0.12-0.32 |
+| code found by the search on the transistors | 12-18 | 9-19 | 13-17 |
 
-On this revision, with the start-up boost and the latch's clock gate, run A gives 0.11-0.21 mV at tt on its five samples, which are new draws since the clock gate gained devices. The rest of this table is run C's. The model's search ends one code below the transistors' in 11 of the 15 samples of run C. The model takes the latch's decision as the sign of the amplifier's own answer in trim mode, which leaves out the latch's own offset and the settling of each trial; which of these moves the code has not been run apart. The comparison is made at the code that the transistors found, so the difference does not enter model.dc_agree_mv.
+The comparison is made at the code that the transistors found, so a search that ends on another code in the model does not enter model.dc_agree_mv.
 
-A planted slip in the DAC (tests/faults/dac_bit3_lines_swapped.patch, bit 3's two lines swapped) moves model.dc_agree_mv to 11.5-11.8 mV over the five samples at tt (run C's model bench on a copy with the patch applied), and the row catches it.
+A planted slip in the DAC (tests/faults/dac_bit3_lines_swapped.patch, bit 3's two lines swapped) moves model.dc_agree_mv to 12.0-12.4 mV over the five samples at tt in the sign-off (run A), and the row catches it.
 
 ### Output noise
 
-The bench also runs .noise on the regulator at 0, 10 and 50 mA, in normal mode with the code found, and integrates the output noise from 100 Hz to 10 MHz. These figures are an estimate. ngspice has no periodic noise analysis, and the clocked latch is idle in normal mode, so its noise is not in them. The bench checks that the poly resistors of the divider make noise, and runs .noise without KLU.
+Bench model_spread also runs .noise on the nominal part at 0, 10 and 50 mA, in normal mode at code 16, and integrates the output noise from 100 Hz to 10 MHz. These figures are an estimate. ngspice has no periodic noise analysis, and the clocked latch is idle in normal mode, so its noise is not in them. The bench checks that the poly resistors of the divider make noise, and runs .noise without KLU.
 
 | figure | tt, 0 mA | tt, 10 mA | tt, 50 mA | slow, 0 / 10 / 50 mA | fast, 0 / 10 / 50 mA |
 |---|---|---|---|---|---|
-| output noise, 100 Hz to 10 MHz | 71-77 uV | 110-111 uV | 84-85 uV | 54-60 / 92-94 / 60-61 uV | 93-98 / 128-129 / 104-105 uV |
-| spot noise at 10 kHz | 507-664 nV/rtHz | 112-114 nV/rtHz | 105-108 nV/rtHz | 299-416 / 104-107 / 98-101 | 793-901 / 124-126 / 116-118 |
-| spot noise at 1 MHz | 0.33-0.34 nV/rtHz | 49-50 nV/rtHz | 36-37 nV/rtHz | 0.30-0.31 / 40-41 / 21-23 | 0.37-0.38 / 59-60 / 48-49 |
+| output noise, 100 Hz to 10 MHz | 69 uV | 111 uV | 87 uV | 53 / 94 / 64 uV | 90 / 129 / 106 uV |
+| spot noise at 10 kHz | 478 nV/rtHz | 103 nV/rtHz | 95 nV/rtHz | 288 / 95 / 88 | 750 / 114 / 105 |
+| spot noise at 1 MHz | 0.32 nV/rtHz | 54 nV/rtHz | 43 nV/rtHz | 0.29 / 44 / 28 | 0.36 / 65 / 55 |
 
-The ranges cover the five samples of run C. Each block's share of the integrated noise power at tt, sample 1:
+The figures come from run C. Each block's share of the integrated noise power at tt:
 
 | block | 0 mA | 10 mA | 50 mA |
 |---|---|---|---|
-| amplifier (pr_ea) | 59.7 % | 32.5 % | 52.3 % |
-| replica (pr_rep) | 29.6 % | 51.7 % | 25.7 % |
-| divider (pr_div) | 0.4 % | 5.2 % | 9.5 % |
-| bias (pr_bias) | 4.1 % | 3.9 % | 5.2 % |
-| mirror (pr_mirror) | 3.2 % | 3.5 % | 2.4 % |
-| trim DAC (pr_dac) | 2.8 % | 1.4 % | 2.1 % |
-| buffer (pr_buf) | 0.05 % | 1.6 % | 2.5 % |
-| pass array and the rest | 0.1 % | 0.1 % | 0.2 % |
+| amplifier (pr_ea) | 61.8 % | 33.2 % | 52.0 % |
+| replica (pr_rep) | 26.7 % | 51.1 % | 26.1 % |
+| divider (pr_div) | 0.4 % | 6.2 % | 11.4 % |
+| bias (pr_bias) | 4.8 % | 2.6 % | 3.5 % |
+| mirror (pr_mirror) | 3.3 % | 3.7 % | 2.4 % |
+| trim DAC (pr_dac) | 2.9 % | 1.4 % | 2.1 % |
+| buffer (pr_buf) | 0.05 % | 1.7 % | 2.3 % |
+| pass array and the rest | 0.1 % | 0.1 % | 0.1 % |
 
 At no load the loop crosses over near 5 kHz, so the amplifier's noise reaches VOUT up to about that frequency and falls steeply above it. At 10 mA the replica is the largest share.
 
@@ -248,7 +247,7 @@ The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. s
 
 | item | status |
 |---|---|
-| planted fault with C1 across the lower divider resistor | a listed miss: the least phase margin is still 57.4 degrees at fast on the drawn core, so no row catches the slip |
+| planted fault with C1 across the lower divider resistor | a listed miss: the least phase margin is still 50.9 degrees at fast on the drawn core, so no row catches the slip |
 | p-well and deep n-well junctions of pr_pass and pr_rep | not in the netlist, because the kit's level-3 diode models lose current under reverse bias in ngspice 45 (doc/failures/well-diode-models.md). The supply-order and dip rows read VOUT - VIN against 0.3 V instead of a junction current |
 | search against known offsets (`make dr4`) | over the 65 offsets from -8 to +8 LSB the search ends on the best code at 42 at slow and 35 at fast, and one code below it at the others (drawn core, no mismatch, revision 1bf3eae; doc/failures/trim-latch-reset-kick.md) |
 | amplifier gain and headroom at ff, 125 C, VIN 1.62 V, VAUX 3.0 V (rows ea_gain_low_supply and amp_headroom_low_supply) | 43.5 dB against 44 dB and 0.114 V against 0.2 V; not mended after three attempts (doc/failures/ea-low-supply-headroom.md) |
@@ -260,9 +259,9 @@ The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. s
 
 | run | command | what it simulates |
 |---|---|---|
-| A | `signoff run signoff/pufferrail.toml` in `make test` (CI) on revision c397d2c, whose later commits change only documents and plots | six core leaves from their extracted layouts, the rest from schematic netlists; the mismatch samples that each row names |
-| B | `signoff sim signoff/pufferrail.toml stability loadstep psrr adaptive powerup headroom bias latevaux latch vauxfirst dips --corner tt,slow,fast --schematic --samples 0` on revision 5652eb2, before the start-up boost and the trim latch's clock gate | schematic netlists alone, without mismatch |
-| C | `signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5` on revision 5652eb2, before the start-up boost, the trim latch's clock gate and the split of the model bench | the model bench on the extracted core leaves, 5 mismatch samples a corner |
-| D | `signoff run signoff/pr_core.toml` in `make test` (CI) on revision c397d2c | each drawn leaf alone from its extracted layout |
+| A | `signoff run signoff/pufferrail.toml` in `make test` (CI) on a fresh clone whose design files are those of revision f520902 (later commits change only documents and plots) | six core leaves from their extracted layouts, the rest from schematic netlists; the mismatch samples that each row names |
+| B | `signoff sim signoff/pufferrail.toml stability loadstep psrr adaptive powerup headroom bias latevaux latch vauxfirst dips --corner tt,slow,fast --schematic --samples 0` on revision 2ceac2a | schematic netlists alone, without mismatch |
+| C | `signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5` on revision 2ceac2a, and `signoff sim signoff/pufferrail.toml model_spread --corner tt,slow,fast` on revision 411c1de | the model bench on the extracted core leaves, 5 mismatch samples a corner, and the spread bench on the nominal part with its eight seeds |
+| D | `signoff run signoff/pr_core.toml` in the same CI run as A | each drawn leaf alone from its extracted layout |
 
 Every run uses fixed mismatch seeds, so a rerun on the same revision gives the same figures.
