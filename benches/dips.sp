@@ -26,9 +26,10 @@ xdecap vdecap 0 sky130_fd_pr__cap_mim_m3_1 W=1000 L=1000 MF=1
 iload  VOUT 0 {iload}
 cready READY 0 5f
 
-* solve with KLU
-* It takes about two thirds of the time of the default sparse solver on this netlist.
-.option klu
+* solve with the default sparse solver
+* KLU reuses its first pivot order, and at fast with 10 mA it took 845 s against 62 s for the same
+* figures; over the twelve cases the sparse solver takes 28 CPU-minutes against KLU's 50.
+.option sparse
 
 .control
 save VOUT VIN VAUX READY half vin_src vin_src#branch vaux_src#branch xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0

@@ -14,6 +14,10 @@ The power-up testbench uses the default sparse solver. Whole runs at typical (no
 
 The crosstemp testbench keeps KLU. A slow and a fast sample run both ways took 28 and 41 s with KLU and 34 and 27 s without, so neither solver is clearly better there, and none of its 15 runs in CI took more than 50 s.
 
+## Dips
+
+With the 1.75 mm pass array the dips testbench met the same stall: in CI its two runs at fast with 10 mA took 921 and 975 s with KLU, against 59 to 154 s for the other ten. A copy of the run with 1 us edges took 845 s with KLU and 62 s with the default sparse solver, for the same figures. The testbench now uses the sparse solver. Over all twelve cases it takes 28 CPU-minutes against KLU's 50 in that CI run. Every figure of the rows stays within the digits that the datasheet gives: return_us moves by at most 0.02 us, and pwell_over_drain_v by at most 1 mV where it is positive (0.241 V at fast, no load, 1 us edges, against 0.240 V); where it is negative, far inside its limit, it moves by up to 10 mV.
+
 ## Runs
 
-Copies of the CI run folders of powerup (tt, tt_sample_2, tt_sample_3) and crosstemp (fast_sample_2, slow_sample_1), run with `ngspice -b` and the sign-off's start-up file, with and without `.option klu`; timings are user time of each run on a shared machine.
+Copies of the CI run folders of powerup (tt, tt_sample_2, tt_sample_3), crosstemp (fast_sample_2, slow_sample_1) and dips (all twelve), run with `ngspice -b` and the sign-off's start-up file, with and without `.option klu`; timings are user time of each run on a shared machine, and the CI times are each run's time from start to end with eight runs side by side.
