@@ -124,7 +124,7 @@ Every figure below names its run (see Runs). Figures on the extracted core come 
 | return within 2 % after a VIN dip | at most 400 us | 187 | 208 | 155 | 162 | 195 | 150 |  |
 | search run again after each dip, and its code against the first | READY falls, at most 1 code | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 | yes, 0 |  |
 
-Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows at 125 C, the rows from the release peak down to the last, and the model's trimmed accuracy are the project's own checks beside the specification's. The rows at 125 C run the corner's transistors and passives at 125 C with each crossing of VIN 1.62 and 1.98 V and VAUX 3.0 and 3.6 V (the undershoot) or with VIN 1.62 V (the rejection), and give the worst case. The undershoot misses 150 mV at 125 C with slow and typical transistors: four of the twelve cases exceed it, the worst by 12.1 mV at slow with VIN 1.98 V and VAUX 3.0 V, and the row stands on signoff/pending (doc/failures/load-step-hot.md). The rejection at 10 kHz meets 40 dB at 125 C with VIN 1.62 V at every corner. Run B has no mismatch, so its cells are empty in the rows that need samples. The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
+Figures in parentheses are at corners that the specification does not judge. Rows marked (stretch) gate nothing. The rows at 125 C, the rows from the release peak down to the last, and the model's trimmed accuracy are the project's own checks beside the specification's. The rows at 125 C run the corner's transistors and passives at 125 C with each crossing of VIN 1.62 and 1.98 V and VAUX 3.0 and 3.6 V (the undershoot) or with VIN 1.62 V (the rejection), and give the worst case. The undershoot misses 150 mV at 125 C with slow and typical transistors: four of the twelve cases exceed it, the worst by 12.1 mV at slow with VIN 1.98 V and VAUX 3.0 V, and the row stands on signoff/pending (doc/failures/load-step-hot.md). The rejection at 10 kHz meets 40 dB at 125 C with VIN 1.62 V at every corner. The local loop at slow has little room, -6.3 dB on the extracted core and -6.0 dB on the schematic, against -6 dB. Run B has no mismatch, so its cells are empty in the rows that need samples. The model's column is the worst of 2000 drawn parts, which the five transistor samples of run A cannot show, so it stands beside them rather than in their place.
 
 ### Drawn core
 
