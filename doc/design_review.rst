@@ -122,7 +122,7 @@ The plan was reviewed three times before the circuits it describes existed: once
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest testbench outside CI at four crossings of the corner ranges, with the drawn core extracted: ss at -40 C with VIN 1.98 V and VAUX 3.6 V (slow_high_supply), ff at 125 C with VIN 1.62 V and VAUX 3.0 V (fast_low_supply), and the two corners with the passives opposite to the transistors (slow_low_passives, fast_high_passives). The configuration is review/review.toml, which copies the limits of the rows that those benches print. The figures below come from ``make crossings`` on the revision with the 1.75 mm array and the 6 uA tail clamp.
+``make crossings`` runs each block's shortest testbench outside CI at four crossings of the corner ranges, with the drawn core extracted: ss at -40 C with VIN 1.98 V and VAUX 3.6 V (slow_high_supply), ff at 125 C with VIN 1.62 V and VAUX 3.0 V (fast_low_supply), and the two corners with the passives opposite to the transistors (slow_low_passives, fast_high_passives). The configuration is review/review.toml, which copies the limits of the rows that those benches print. The figures below come from ``make crossings`` on revision 2ceac2a, with the 1.75 mm array and the 64/4 tail clamp.
 
 .. list-table::
    :header-rows: 1
