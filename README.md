@@ -61,20 +61,21 @@ Those cuts left the whole of `bash .ci/run` at 36.3 minutes on 8 cores and 244 C
 
 The table gives the time of each testbench in the whole sign-off: the sum over its runs of each run's time from start to end, taken from the run folders while 8 runs went side by side, so it stands for CPU time but carries the machine's load. The same revision varies by 15 % or more from one CI run to the next, as the two runs after the changes show.
 
-| testbench | runs | cbb6ed2, min | fac6b87, min | c397d2c, min | what changed |
-|---|---|---|---|---|---|
-| powerup | 18 | 82.0 | 32.5 | 40.8 | sparse solver in place of KLU; latch clock held outside trim |
-| dips | 12 | 40.9 | 40.7 | 35.1 | latch clock held outside trim |
-| trim | 30 | 30.5 | 30.0 | 31.7 | |
-| headroom | 4 | 26.3 | 22.6 | 26.9 | bisection ends when it stops moving, gmin stepping at once |
-| latevaux | 3 | 14.8 | 13.4 | 16.2 | |
-| crosstemp | 15 | 8.7 | 8.7 | 7.7 | |
-| model, and the DAC fault on it | 5 and 5 | 7.4 and 8.1 | 6.6 and 7.4 | 7.4 and 9.0 | |
-| vauxfirst | 3 | 7.1 | 5.1 | 4.2 | KLU |
-| whole `bash .ci/run`, wall | | 36.3 | 27.7 | 30.6 | |
-| whole `bash .ci/run`, user plus system | | 244 | 184 | 198 | |
+| testbench | runs | cbb6ed2, min | fac6b87, min | c397d2c, min | 46d711e, min | a890092, min | what changed |
+|---|---|---|---|---|---|---|---|
+| powerup | 18 | 82.0 | 32.5 | 40.8 | 26.9 | 46.5 | sparse solver in place of KLU; latch clock held outside trim |
+| dips | 12 | 40.9 | 40.7 | 35.1 | 49.6 | 42.4 | latch clock held outside trim; with the 1.75 mm array KLU stalled two runs at fast (46d711e), so a890092 uses the sparse solver |
+| trim | 30 | 30.5 | 30.0 | 31.7 | 20.1 | 31.9 | |
+| headroom | 4 | 26.3 | 22.6 | 26.9 | 18.2 | 24.3 | bisection ends when it stops moving, gmin stepping at once |
+| latevaux | 3 | 14.8 | 13.4 | 16.2 | 11.4 | 18.3 | |
+| loadstep | 3, then 15 | | | | 13.9 | 27.0 | twelve runs at 125 C for row undershoot_hot from 46d711e on |
+| crosstemp | 15 | 8.7 | 8.7 | 7.7 | 9.4 | 10.1 | 1000 Newton iterations from a890092 on |
+| model, and the DAC fault on it | 5 and 5 | 7.4 and 8.1 | 6.6 and 7.4 | 7.4 and 9.0 | 4.9 and 6.3 | 9.7 and 9.3 | |
+| vauxfirst | 3 | 7.1 | 5.1 | 4.2 | 5.4 | 4.8 | KLU |
+| whole `bash .ci/run`, wall | | 36.3 | 27.7 | 30.6 | 28.1 | 33.4 | |
+| whole `bash .ci/run`, user plus system | | 244 | 184 | 198 | 173 | 225 | |
 
-Revision fac6b87 has the sparse power-up, the first form of the clock gate and the headroom and VAUX-first changes, and c397d2c the final form of the gate, so the two measure nearly the same work. The budget is still not met: about 30 minutes on 8 cores and 185 to 200 CPU-minutes against 30 and 150, so a 2-core machine would need about 100 minutes, inside the 120 that CI allows. What is left is spread over the long transients of the regulator: at no load the dips and late-VAUX runs still take twice the time points of a loaded run after each CLK edge, every point of the headroom sweep is solved from scratch through gmin stepping, and the trim search and its offset sweeps take 30 runs of about a minute each. None of these was cut further here, because each cut found moves a figure that a row judges.
+Revision fac6b87 has the sparse power-up, the first form of the clock gate and the headroom and VAUX-first changes, and c397d2c the final form of the gate, so the two measure nearly the same work. Revisions 46d711e and a890092 carry the 1.75 mm pass array and the rows at 125 C; a890092 adds the sparse solver in dips and the iteration limit in crosstemp, and its CI run is the last one. The machine was much slower during that run: most testbenches that the two runs share unchanged took 1.3 to 2.0 times as long in it (loadstep 27.0 against 13.9 minutes for the same fifteen runs), and only vauxfirst was faster (4.8 against 5.4 minutes), so the two totals mostly show the machine. A copy of one dips run at fast with 10 mA took 845 s with KLU and 62 s with the sparse solver, and the twelve runs take 28 CPU-minutes with the sparse solver against KLU's 50 (doc/failures/klu-stale-pivots.md), which would put 46d711e's total near 150 CPU-minutes. The budget is not met: 28 to 33 minutes on 8 cores and 173 to 225 CPU-minutes against 30 and 150. A 2-core machine would need about 90 minutes at the lower figure and about 115 minutes at the higher, close to the 120 that CI allows. What is left is spread over the long transients of the regulator: at no load the dips and late-VAUX runs still take twice the time points of a loaded run after each CLK edge, every point of the headroom sweep is solved from scratch through gmin stepping, the trim search and its offset sweeps take 30 runs of about a minute each, and the load step's 5 ns step over 120 us now runs fifteen times, where a 20 ns or 50 ns limit moves its undershoot by 0.5 to 3 mV. None of these was cut further here, because each cut found moves a figure that a row judges.
 
 `signoff` is the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every package that the project imports is served by PyPI, so none is replaced.
 
