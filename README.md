@@ -25,7 +25,7 @@ The follower's output pole moves by more than three decades across load. PufferR
 
 ## Results
 
-doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI with the design files of revision f520902; later commits change only documents and plots): DC error after trim 0.25 % (limit 2 %), least phase margin 64.9 degrees from 0 to 50 mA, 102 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 367 uA at 50 mA, 58.0 dB rejection from VIN at 10 kHz, and 179 us from enable to VOUT within 2 %, search included (204 us at slow, 151 us at fast). At 125 C with VIN 1.62 V the rejection at 10 kHz is 41.7 dB at its worst (slow transistors), and at 125 C the undershoot misses 150 mV with slow and typical transistors, at worst 162.1 mV.
+doc/datasheet.md is the user guide. It holds the ports, operating conditions and power-up sequence, and every row of the specification at every corner, on the extracted core, on the schematic and from the model, each figure naming the run that made it. In short, at typical on the extracted core (run A of the datasheet, the sign-off in CI on revision a890092; later commits change only documents): DC error after trim 0.25 % (limit 2 %), least phase margin 64.9 degrees from 0 to 50 mA, 102 mV undershoot for a 0.5 to 50 mA step, 31 uA quiescent current at no load and 367 uA at 50 mA, 58.0 dB rejection from VIN at 10 kHz, and 179 us from enable to VOUT within 2 %, search included (204 us at slow, 151 us at fast). At 125 C with VIN 1.62 V the rejection at 10 kHz is 41.7 dB at its worst (slow transistors), and at 125 C the undershoot misses 150 mV with slow and typical transistors, at worst 162.1 mV.
 
 The sign-off's last line is SIGNOFF OPEN for both configurations, and only SIGNOFF PASS is signed off. Every row of the specification is built and measured. What stays open is listed in signoff/pending with its reason: the planted fault with C1 across the lower divider resistor, which no row catches (a listed miss); the p-well junctions of the pass array, which are not in the netlist; the amplifier's gain and headroom at ff and 125 C with VIN 1.62 V and VAUX 3.0 V, a crossing that `make crossings` found, kept as two rows of the project's own and unmet after three attempts (doc/failures/ea-low-supply-headroom.md), which is why signoff/pr_core.toml ends OPEN; the undershoot at 125 C with slow and typical transistors, a row of the project's own over the supply crossings at 125 C, which misses 150 mV in four of its twelve cases and is out of reach after three attempts (doc/failures/load-step-hot.md); the layout of the start-up boost; and the release path, over-current limit and fast wake from no load, which are not in this revision (the release path's first cut left several testbenches without an operating point, doc/failures/release-operating-point.md).
 

@@ -259,7 +259,7 @@ The sign-off's last line is SIGNOFF OPEN, and only SIGNOFF PASS is signed off. s
 
 | run | command | what it simulates |
 |---|---|---|
-| A | `signoff run signoff/pufferrail.toml` in `make test` (CI) on a fresh clone whose design files are those of revision f520902 (later commits change only documents and plots) | six core leaves from their extracted layouts, the rest from schematic netlists; the mismatch samples that each row names |
+| A | `signoff run signoff/pufferrail.toml` in `make test` (CI) on a fresh clone of revision a890092 (later commits change only documents); the plots come from the CI run of 46d711e, whose figures are the same | six core leaves from their extracted layouts, the rest from schematic netlists; the mismatch samples that each row names |
 | B | `signoff sim signoff/pufferrail.toml stability loadstep psrr adaptive powerup headroom bias latevaux latch vauxfirst dips --corner tt,slow,fast --schematic --samples 0` on revision 2ceac2a | schematic netlists alone, without mismatch |
 | C | `signoff sim signoff/pufferrail.toml model --corner tt,slow,fast --samples 5` on revision 2ceac2a, and `signoff sim signoff/pufferrail.toml model_spread --corner tt,slow,fast` on revision 411c1de | the model bench on the extracted core leaves, 5 mismatch samples a corner, and the spread bench on the nominal part with its eight seeds |
 | D | `signoff run signoff/pr_core.toml` in the same CI run as A | each drawn leaf alone from its extracted layout |
